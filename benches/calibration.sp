@@ -1,0 +1,51 @@
+waksar calibration: start-up offset search, then the 511/512 transition bracketed on each bank
+* The transistors are noiseless in a transient, so this bench shows the search on mismatch
+* alone. The effect of comparator noise on the vote is covered by the logic bench and the model.
+* Frame c0 starts at 113.75 ns. Bank B samples frames 4 and 6, bank A frames 5 and 7, and each
+* bank sees -0.75 LSB once and +0.75 LSB once.
+.param enable_time=50n
+.param frame0=113.75n
+.param level_start={frame0 + 4u + 5n}
+.param lsb={2 * vref / 1024}
+.csparam supply={vdd}
+.csparam reference={vref}
+.include $ROOT/netlist/sample_bank.spice
+.include $ROOT/netlist/front_end.spice
+.include $ROOT/netlist/waksar_core.spice
+.include $ROOT/netlist/sequencer.spice
+.include $ROOT/netlist/waksar.spice
+.include $ROOT/benches/include/converter.sp
+
+Vinput_p input_p_source 0 pwl(0 {vicm - 0.375 * lsb}
++ {level_start + 2u} {vicm - 0.375 * lsb} {level_start + 2u + 1n} {vicm + 0.375 * lsb})
+Vinput_n input_n_source 0 pwl(0 {vicm + 0.375 * lsb}
++ {level_start + 2u} {vicm + 0.375 * lsb} {level_start + 2u + 1n} {vicm - 0.375 * lsb})
+
+.tran 1n 8.9u
+.control
+set num_threads=1
+let threshold = supply / 2
+save v(en) v(ready) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
++ v(dout1) v(dout0) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(xadc.xcore.dacp) v(xadc.xcore.dacn)
+run
+wrdata calibration.txt v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
++ v(dout1) v(dout0)
+
+meas tran enable_rise when v(en)=$&threshold rise=1
+meas tran ready_rise when v(ready)=$&threshold rise=1
+let time_us = (ready_rise - enable_rise) * 1e6
+print time_us
+
+* trim code and the shared node during the search
+let trim_code = 0
+foreach bit 5 4 3 2 1 0
+  meas tran trim_level find v(trim$bit) at=5.5u
+  let trim_code = 2 * trim_code + (trim_level > threshold)
+end
+print trim_code
+meas tran search_node avg v(xadc.xcore.dacp,xadc.xcore.dacn) from=1.3u to=4.5u
+let search_node_uv = 1e6 * search_node
+print search_node_uv
+.endc
+.end

@@ -1,0 +1,53 @@
+"""Codes of the convert bench against the ideal transfer."""
+
+import os
+import sys
+from pathlib import Path
+
+from waksar.measure import RecordError, ideal_code, read_table, codes_at_strobes
+from waksar.sequencer_power import PowerError, sequencer_mw
+
+LEVELS = [-0.96, -0.48, 0.0, 0.48, 0.96]
+CONVERSION_START_NS = 5113.75
+BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
+
+
+def power(folder):
+    """Transistors from the deck's own average, sequencer from its activity over the same frames."""
+    analog = folder / "analog_power.txt"
+    if not analog.is_file():
+        raise RecordError(f"{analog}: no analog power was written")
+    analog_mw = float(analog.read_text().split()[0])
+    logic_mw = sequencer_mw(folder / "sequencer.vcd", os.environ.get("SIGNOFF_CORNER", "tt"),
+                            float(os.environ.get("SIGNOFF_VDD", "1.8")), work=folder,
+                            start_ns=CONVERSION_START_NS)
+    print(f"analog_power_mw = {analog_mw:.4f}")
+    print(f"sequencer_mw = {logic_mw:.4f}")
+    print(f"power_mw = {analog_mw + logic_mw:.4f}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    record = folder / "convert.txt"
+    table = read_table(record, ["dvalid"] + BITS)
+    threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    codes = codes_at_strobes(table, BITS, "dvalid", threshold)
+    if len(codes) != len(LEVELS):
+        raise RecordError(f"{record}: {len(codes)} valid codes, expected {len(LEVELS)}")
+
+    errors = []
+    for level, (time, code) in zip(LEVELS, codes):
+        expected = int(ideal_code(level))
+        errors.append(abs(code - expected))
+        print(f"level {level:+.2f} V at {time * 1e6:.3f} us: code {code}, ideal {expected}", file=sys.stderr)
+    for index, (_, code) in enumerate(codes):
+        print(f"code_{index} = {code}")
+    print(f"code_error_lsb = {max(errors)}")
+    power(folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, PowerError, ValueError) as error:
+        sys.exit(f"convert: {error}")

@@ -1,0 +1,67 @@
+"""Sequencer through the stock OpenROAD flow: routing violations and slack at the slow and fast corners."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "flow" / "config.mk"
+WORK = ROOT / "build" / "flow"
+RUN = Path("sky130hd") / "waksar_sequencer" / "base"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def metric(path, key):
+    try:
+        return float(json.loads(path.read_text())[key])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"no {key} in {path}: {error}") from None
+
+
+def main():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not point at OpenROAD-flow-scripts")
+
+    # Start from nothing, so that no result of an earlier run is read
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    log = WORK / "flow.log"
+    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES="2")
+    with log.open("w") as output:
+        result = subprocess.run(["make", "-f", str(Path(flow_home) / "Makefile"),
+                                 f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=2"],
+                                cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"the flow stopped ({result.returncode}), see {log}")
+
+    # The final report holds the worst slack over every corner the flow defines
+    finish = WORK / "reports" / RUN / "6_finish.rpt"
+    text = finish.read_text() if finish.is_file() else ""
+    if "Corner: slow" not in text or "Corner: fast" not in text:
+        raise FlowError(f"{finish} does not cover both corners")
+    report = WORK / "logs" / RUN / "6_report.json"
+    route = WORK / "logs" / RUN / "5_2_route.json"
+    setup = metric(report, "finish__timing__setup__ws")
+    hold = metric(report, "finish__timing__hold__ws")
+    violations = metric(route, "detailedroute__route__drc_errors")
+    antenna = metric(route, "detailedroute__antenna__violating__nets")
+    print(f"flow: {antenna:g} nets with antenna violations after routing", file=sys.stderr)
+
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"drc_violations = {violations:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, OSError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+"""End-point linearity of the converter at nine DC inputs, each read as code plus residue."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from waksar import ngspice
+from waksar.measure import RecordError, code_with_residue, codes_at_strobes, endpoint_inl, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
+
+
+def deck_text(header, netlist):
+    template = (ROOT / "benches" / "linearity.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = template.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def transistor_points(workdir):
+    header, netlist = ngspice.signoff_includes()
+    deck = workdir / "linearity.sp"
+    deck.write_text(deck_text(header, netlist))
+    ngspice.run(deck)
+
+    table = read_table(workdir / "linearity.txt", ["dvalid"] + BITS + ["residue"])
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    codes = codes_at_strobes(table, BITS, "dvalid", threshold)
+    if len(codes) != 9:
+        raise RecordError(f"{len(codes)} valid codes, expected 9")
+    points = []
+    for time, code in codes:
+        residue = float(np.interp(time, table["time"], table["residue"]))
+        points.append(code_with_residue(code, residue))
+    return np.array(points)
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    span = 0.9 * float(os.environ["SIGNOFF_VREF"])
+    inputs = np.linspace(-span, span, 9)
+    points = transistor_points(workdir)
+    for value, point in zip(inputs, points):
+        print(f"{value:+.3f} V -> {point:.3f}", file=sys.stderr)
+    for index, point in enumerate(points):
+        print(f"point_{index} = {point:.4f}")
+    print(f"inl_lsb = {endpoint_inl(inputs, points):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, ngspice.SimulationError, KeyError) as error:
+        sys.exit(f"linearity: {error}")

@@ -1,0 +1,35 @@
+waksar linearity: nine DC inputs over 90% of full scale, code and final DAC-node residue
+* Frame c0 starts at 113.75 ns. Input j is held through frame 4 + j and converted in frame 5 + j.
+.param enable_time=50n
+.param frame0=113.75n
+.param level_start={frame0 + 4u + 5n}
+.param span={0.9 * vref}
+.include $ROOT/netlist/sample_bank.spice
+.include $ROOT/netlist/front_end.spice
+.include $ROOT/netlist/waksar_core.spice
+.include $ROOT/netlist/sequencer.spice
+.include $ROOT/netlist/waksar.spice
+.include $ROOT/benches/include/converter.sp
+
+* per side, input j is vicm + (j - 4) * span / 8, stepping at the start of each frame
+Vinput_p input_p_source 0 pwl(0 {vicm - span / 2}
++ {level_start + 1u} {vicm - span / 2} {level_start + 1u + 1n} {vicm - 3 * span / 8}
++ {level_start + 2u} {vicm - 3 * span / 8} {level_start + 2u + 1n} {vicm - span / 4}
++ {level_start + 3u} {vicm - span / 4} {level_start + 3u + 1n} {vicm - span / 8}
++ {level_start + 4u} {vicm - span / 8} {level_start + 4u + 1n} {vicm}
++ {level_start + 5u} {vicm} {level_start + 5u + 1n} {vicm + span / 8}
++ {level_start + 6u} {vicm + span / 8} {level_start + 6u + 1n} {vicm + span / 4}
++ {level_start + 7u} {vicm + span / 4} {level_start + 7u + 1n} {vicm + 3 * span / 8}
++ {level_start + 8u} {vicm + 3 * span / 8} {level_start + 8u + 1n} {vicm + span / 2})
+Einput_n input_n_source 0 vol={2 * vicm} - v(input_p_source)
+
+.tran 1n 13.9u
+.control
+set num_threads=1
+save v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xadc.xcore.dacp) v(xadc.xcore.dacn)
+run
+wrdata linearity.txt v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
++ v(dout1) v(dout0) v(xadc.xcore.dacp,xadc.xcore.dacn)
+.endc
+.end

@@ -1,0 +1,34 @@
+* One sampling bank: input, share and calibration switches for both sides
+.subckt sample_bank inp inn vcm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 dacp dacn
++ track0 track1 track2 track3 trackb0 trackb1 trackb2 trackb3 share shareb cal calb vdd vss
+
+* sampling
+Xsample_p0 inp tp0 track0 trackb0 vdd vss bootstrap_switch
+Xsample_p1 inp tp1 track1 trackb1 vdd vss bootstrap_switch
+Xsample_p2 inp tp2 track2 trackb2 vdd vss bootstrap_switch
+Xsample_p3 inp tp3 track3 trackb3 vdd vss bootstrap_switch
+Xsample_n0 inn tn0 track0 trackb0 vdd vss bootstrap_switch
+Xsample_n1 inn tn1 track1 trackb1 vdd vss bootstrap_switch
+Xsample_n2 inn tn2 track2 trackb2 vdd vss bootstrap_switch
+Xsample_n3 inn tn3 track3 trackb3 vdd vss bootstrap_switch
+
+* sharing onto the DAC
+Xshare_p0 tp0 dacp share shareb vdd vss share_switch
+Xshare_p1 tp1 dacp share shareb vdd vss share_switch
+Xshare_p2 tp2 dacp share shareb vdd vss share_switch
+Xshare_p3 tp3 dacp share shareb vdd vss share_switch
+Xshare_n0 tn0 dacn share shareb vdd vss share_switch
+Xshare_n1 tn1 dacn share shareb vdd vss share_switch
+Xshare_n2 tn2 dacn share shareb vdd vss share_switch
+Xshare_n3 tn3 dacn share shareb vdd vss share_switch
+
+* calibration
+Xcal_p0 tp0 vcm cal calb vdd vss cal_switch
+Xcal_p1 tp1 vcm cal calb vdd vss cal_switch
+Xcal_p2 tp2 vcm cal calb vdd vss cal_switch
+Xcal_p3 tp3 vcm cal calb vdd vss cal_switch
+Xcal_n0 tn0 vcm cal calb vdd vss cal_switch
+Xcal_n1 tn1 vcm cal calb vdd vss cal_switch
+Xcal_n2 tn2 vcm cal calb vdd vss cal_switch
+Xcal_n3 tn3 vcm cal calb vdd vss cal_switch
+.ends sample_bank

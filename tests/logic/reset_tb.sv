@@ -1,0 +1,64 @@
+// Reset test: no sequencer output may be unknown once EN is low and the clock has run
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+    localparam real PERIOD = 31.25;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       dec = 1'b0;
+    logic [3:0] sample_a, sample_b;
+    logic       share_a, share_b, cal_a, cal_b, rst, strobe, half, dvalid, ready;
+    logic [8:0] dp, dn;
+    logic [5:0] trim;
+    logic [9:0] dout;
+
+    waksar_sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int unknown_outputs = 0;
+
+    task automatic count_unknown(string when);
+        logic [50:0] outputs;
+        outputs = {sample_a, sample_b, share_a, share_b, cal_a, cal_b, rst, dp, dn, strobe, trim,
+                   half, dout, dvalid, ready};
+        for (int k = 0; k < $bits(outputs); k++)
+            if ($isunknown(outputs[k])) unknown_outputs++;
+        $display("%s: outputs %b", when, outputs);
+    endtask
+
+    // A random decision stands in for a live comparator
+    int seed = 3;
+
+    always @(negedge clk) dec <= $random(seed) & 1;
+
+    initial begin
+        // From power-up with EN low
+        repeat (3) @(posedge clk);
+        #(5.0);
+        count_unknown("power-up");
+
+        // From the middle of calibration and of a conversion
+        en = 1'b1;
+        repeat (100) @(posedge clk);
+        #(9.0);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #(5.0);
+        count_unknown("calibrating");
+
+        en = 1'b1;
+        repeat (200) @(posedge clk);
+        #(21.0);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #(5.0);
+        count_unknown("converting");
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,459 @@
+// Self-checking testbench of the waksar sequencer
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+    localparam real PERIOD = 31.25;
+    localparam real CHECK_DELAY = 7.8;
+    localparam real VREF = 1.2;
+    localparam real LSB_MV = VREF / 1024.0 * 1000.0;
+    localparam real TRIM_STEP_MV = 0.3;
+    localparam int SEARCH_FIRST = 34;
+    localparam int STEP_CYCLES = 18;
+    localparam int VOTES = 16;
+    localparam int MAJORITY = 9;
+    localparam int CALIBRATION_CYCLES = 160;
+    localparam int REPORT_LIMIT = 40;
+
+    // Device under test
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       dec;
+    logic [3:0] sample_a, sample_b;
+    logic       share_a, share_b, cal_a, cal_b, rst, strobe, half, dvalid, ready;
+    logic [8:0] dp, dn;
+    logic [5:0] trim;
+    logic [9:0] dout;
+
+    waksar_sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int failures = 0;
+
+    function automatic void fail(string message);
+        failures++;
+        if (failures <= REPORT_LIMIT) $display("FAIL at %0.3f ns: %s", $realtime, message);
+    endfunction
+
+    // Input: a DC level for each frame plus an optional 1 MHz tone that the boxcar cancels
+    localparam int MAX_FRAMES = 64;
+    localparam int MAX_CYCLES = 32 * MAX_FRAMES;
+
+    real dc_level_v [0:MAX_FRAMES - 1];
+    real tone_v = 0.0;
+    real tone_phase = 0.0;
+
+    function automatic real input_v(int frame);
+        real dc = frame >= 0 && frame < MAX_FRAMES ? dc_level_v[frame] : 0.0;
+        return dc + tone_v * $sin(2.0 * 3.14159265358979 * 1.0e-3 * $realtime + tone_phase);
+    endfunction
+
+    // Frame position since the calibration started
+    // The first calibration frame starts on the third rising edge after EN, behind the
+    // two-stage synchroniser.
+    int edges_since_enable = 0;
+    int cycle_index = -1000;
+
+    always @(posedge en) edges_since_enable = 0;
+
+    always @(posedge clk) begin
+        if (en) edges_since_enable++;
+        cycle_index = en ? edges_since_enable - 3 : -1000;
+    end
+
+    // Front end: bank capacitors hold the input at the opening of each sampling switch
+    // A window closes on the edge that starts the cycle after it, which for the last
+    // capacitor is already in the next frame, so the level is taken one cycle back.
+    real bank_v [2][4];
+
+    for (genvar k = 0; k < 4; k++) begin : sampling
+        always @(negedge sample_a[k]) bank_v[0][k] = input_v((cycle_index - 1) / 32);
+        always @(negedge sample_b[k]) bank_v[1][k] = input_v((cycle_index - 1) / 32);
+    end
+
+    always @(posedge clk) begin
+        if (cal_a) for (int k = 0; k < 4; k++) bank_v[0][k] = 0.0;
+        if (cal_b) for (int k = 0; k < 4; k++) bank_v[1][k] = 0.0;
+    end
+
+    function automatic real bank_mean_v(int bank);
+        return (bank_v[bank][0] + bank_v[bank][1] + bank_v[bank][2] + bank_v[bank][3]) / 4.0;
+    endfunction
+
+    // DAC node difference (P - N) in mV, with a sharing gain of one half
+    function automatic real node_mv();
+        real shared = 0.0;
+        int weight = 0;
+        if (share_a) shared = bank_mean_v(0) / 2.0;
+        if (share_b) shared = bank_mean_v(1) / 2.0;
+        for (int k = 0; k < 9; k++) weight += (int'(dp[k]) - int'(dn[k])) * (1 << k);
+        return shared * 1000.0 - weight * LSB_MV;
+    endfunction
+
+    // Comparator model with offset, trim, half step and seeded noise
+    real offset_mv = 0.0;
+    real noise_mv = 0.0;
+    int  noise_seed = 20240611;
+    int  forced_step = -1;
+    int  forced_zeros = 0;
+    int  calibration_strobes = 0;
+    int  conversion_strobes = 0;
+
+    initial dec = 1'b0;
+
+    always @(negedge en) begin
+        calibration_strobes = 0;
+        conversion_strobes = 0;
+    end
+
+    always @(posedge strobe) begin
+        real total;
+        logic decision;
+        int position;
+
+        total = node_mv() + offset_mv + TRIM_STEP_MV * (trim - 31.5);
+        if (half) total -= TRIM_STEP_MV / 2.0;
+        if (noise_mv > 0.0) total += $dist_normal(noise_seed, 0, int'(noise_mv * 1000.0)) / 1000.0;
+        decision = total > 0.0;
+
+        // Spread exactly forced_zeros zero decisions over the 16 votes of one step
+        position = calibration_strobes % VOTES;
+        if (half && calibration_strobes / VOTES == forced_step)
+            decision = ((position + 1) * forced_zeros / VOTES) == (position * forced_zeros / VOTES);
+
+        if (half) calibration_strobes++;
+        else conversion_strobes++;
+        #2 dec = decision;
+    end
+
+    // Decisions seen by the expected sequence, one per strobe cycle
+    logic decision_at [0:MAX_CYCLES - 1];
+
+    // Expected sequence
+    function automatic int zeros_in_step(int first);
+        int zeros = 0;
+        for (int a = first; a < first + VOTES; a++)
+            if (decision_at[a] === 1'b0) zeros++;
+        return zeros;
+    endfunction
+
+    function automatic logic [5:0] expected_trim(int a);
+        logic [5:0] code = '0;
+        int start;
+        for (int s = 0; s < 6; s++) begin
+            start = SEARCH_FIRST + STEP_CYCLES * s;
+            if (a < start) return code;
+            code[5 - s] = 1'b1;
+            if (a < start + STEP_CYCLES) return code;
+            if (zeros_in_step(start + 2) < MAJORITY) code[5 - s] = 1'b0;
+        end
+        return code;
+    endfunction
+
+    function automatic logic [9:0] expected_code(int frame_start);
+        logic [9:0] code;
+        for (int i = 0; i < 10; i++) code[9 - i] = decision_at[frame_start + 2 + 2 * i];
+        return code;
+    endfunction
+
+    typedef struct packed {
+        logic [3:0] sample_a, sample_b;
+        logic       share_a, share_b, cal_a, cal_b, rst;
+        logic [8:0] dp, dn;
+        logic       strobe;
+        logic [5:0] trim;
+        logic       half;
+        logic [9:0] dout;
+        logic       dvalid, ready;
+    } outputs_t;
+
+    function automatic outputs_t expected(int a, int phase);
+        outputs_t e = '0;
+        int frame = a / 32;
+        int c = a % 32;
+        int last_search = SEARCH_FIRST + 6 * STEP_CYCLES;
+        int start, frame_start;
+        logic converting_b, sharing;
+        logic [3:0] window;
+        logic [8:0] dp_e = '0;
+        logic [8:0] dn_e = '0;
+
+        e.rst = 1'b1;
+        if (!en || a < 0) return e;
+
+        for (int k = 0; k < 4; k++) window[k] = c >= 8 * k + 1 && c <= 8 * k + 7;
+
+        if (a < CALIBRATION_CYCLES) begin
+            e.cal_a = frame == 0;
+            e.rst = frame == 0 || (frame == 4 && c >= 24);
+            e.share_a = a > 32 || (a == 32 && phase == 1);
+            if (frame == 4 && (c > 23 || (c == 23 && phase == 1))) e.share_a = 1'b0;
+            if (frame == 4) e.sample_b = window;
+            e.half = a < last_search;
+            e.trim = expected_trim(a);
+            for (int s = 0; s < 6; s++) begin
+                start = SEARCH_FIRST + STEP_CYCLES * s;
+                if (a >= start + 2 && a < start + STEP_CYCLES && phase == 0) e.strobe = 1'b1;
+            end
+        end else begin
+            frame_start = a - c;
+            converting_b = ((frame - 5) % 2) == 0;
+            sharing = (c == 0 && phase == 1) || (c >= 1 && c <= 22) || (c == 23 && phase == 0);
+            e.ready = 1'b1;
+            e.trim = expected_trim(a);
+            e.rst = c >= 24;
+            e.share_a = !converting_b && sharing;
+            e.share_b = converting_b && sharing;
+            if (converting_b) e.sample_a = window;
+            else e.sample_b = window;
+            e.strobe = phase == 0 && c >= 2 && c <= 20 && c % 2 == 0;
+            for (int i = 0; i < 9; i++)
+                if (c >= 3 + 2 * i && c < 24) begin
+                    dp_e[8 - i] = decision_at[frame_start + 2 + 2 * i];
+                    dn_e[8 - i] = !decision_at[frame_start + 2 + 2 * i];
+                end
+            e.dp = dp_e;
+            e.dn = dn_e;
+            e.dvalid = c == 22;
+            if (c >= 22) e.dout = expected_code(frame_start);
+            else if (frame > 5) e.dout = expected_code(frame_start - 32);
+        end
+        return e;
+    endfunction
+
+    function automatic outputs_t actual();
+        return {sample_a, sample_b, share_a, share_b, cal_a, cal_b, rst, dp, dn, strobe,
+                trim, half, dout, dvalid, ready};
+    endfunction
+
+    task automatic compare(int a, int phase);
+        outputs_t e = expected(a, phase);
+        outputs_t got = actual();
+        if (got !== e)
+            fail($sformatf("cycle %0d phase %0d: outputs %h, expected %h (sample %b %b share %b%b cal %b%b rst %b dp %b dn %b strobe %b trim %b half %b dout %0d dvalid %b ready %b)",
+                           a, phase, got, e, e.sample_a, e.sample_b, e.share_a, e.share_b,
+                           e.cal_a, e.cal_b, e.rst, e.dp, e.dn, e.strobe, e.trim, e.half,
+                           e.dout, e.dvalid, e.ready));
+    endtask
+
+    bit checking = 1'b0;
+
+    always @(posedge clk) begin
+        int a;
+        #(CHECK_DELAY);
+        a = cycle_index;
+        if (strobe && a >= 0 && a < MAX_CYCLES) decision_at[a] = dec;
+        if (checking) compare(a, 0);
+    end
+
+    always @(negedge clk) begin
+        #(CHECK_DELAY);
+        if (checking) compare(cycle_index, 1);
+    end
+
+    // Sampling windows: 7 cycles wide and 250 ns apart
+    realtime sample_rise [2][4];
+    realtime sample_fall [2][4];
+
+    for (genvar k = 0; k < 4; k++) begin : windows
+        always @(posedge sample_a[k]) sample_rise[0][k] = $realtime;
+        always @(posedge sample_b[k]) sample_rise[1][k] = $realtime;
+        always @(negedge sample_a[k]) check_window(0, k);
+        always @(negedge sample_b[k]) check_window(1, k);
+    end
+
+    function automatic void check_window(int bank, int k);
+        sample_fall[bank][k] = $realtime;
+        if (!en) return;
+        if (sample_fall[bank][k] - sample_rise[bank][k] != 7 * PERIOD)
+            fail($sformatf("bank %0d capacitor %0d tracked for %0.3f ns", bank, k,
+                           sample_fall[bank][k] - sample_rise[bank][k]));
+        if (k > 0 && sample_fall[bank][k] - sample_fall[bank][k - 1] != 8 * PERIOD)
+            fail($sformatf("bank %0d capacitor %0d opened %0.3f ns after capacitor %0d", bank, k,
+                           sample_fall[bank][k] - sample_fall[bank][k - 1], k - 1));
+    endfunction
+
+    // Valid codes come only from banks that sampled after EN rose onto a reset DAC
+    bit [3:0] sampled_since_enable [2];
+    bit       fresh [2];
+    bit       shared_on_reset [2];
+    int       reset_cycles = 0;
+    int       valid_codes = 0;
+    logic [9:0] valid_code [0:MAX_FRAMES - 1];
+
+    always @(negedge en) begin
+        sampled_since_enable[0] = '0;
+        sampled_since_enable[1] = '0;
+        fresh[0] = 1'b0;
+        fresh[1] = 1'b0;
+        valid_codes = 0;
+    end
+
+    for (genvar k = 0; k < 4; k++) begin : freshness
+        always @(negedge sample_a[k]) mark_sampled(0, k);
+        always @(negedge sample_b[k]) mark_sampled(1, k);
+    end
+
+    function automatic void mark_sampled(int bank, int k);
+        if (!en) return;
+        sampled_since_enable[bank][k] = 1'b1;
+        if (k == 3) begin
+            fresh[bank] = &sampled_since_enable[bank];
+            sampled_since_enable[bank] = '0;
+        end
+    endfunction
+
+    always @(posedge clk) reset_cycles = rst ? reset_cycles + 1 : 0;
+    always @(posedge share_a) shared_on_reset[0] = reset_cycles >= 8;
+    always @(posedge share_b) shared_on_reset[1] = reset_cycles >= 8;
+
+    always @(posedge clk) begin
+        #(CHECK_DELAY);
+        if (dvalid === 1'b1) begin
+            int bank;
+            bank = share_b ? 1 : 0;
+            if (!ready) fail("DVALID before READY");
+            if (share_a == share_b) fail("DVALID with no single bank on the DAC");
+            if (valid_codes == 0 && bank != 1) fail("first valid code not from bank B");
+            if (!fresh[bank]) fail($sformatf("valid code from bank %0d, which did not sample since EN rose", bank));
+            if (!shared_on_reset[bank]) fail($sformatf("valid code from bank %0d, shared onto a DAC that was not reset", bank));
+            fresh[bank] = 1'b0;
+            valid_code[valid_codes] = dout;
+            valid_codes++;
+        end
+    end
+
+    // One case: calibrate, convert a few frames, check the trim and the codes
+    int level_seed = 7;
+
+    function automatic int random_below(int limit);
+        int value = $random(level_seed);
+        return (value < 0 ? -value : value) % limit;
+    endfunction
+
+    function automatic int analytic_trim(real offset);
+        int code = $floor(32.0 - offset / TRIM_STEP_MV);
+        return code < 0 ? 0 : code > 63 ? 63 : code;
+    endfunction
+
+    function automatic int ideal_code(real input_v_level, real offset);
+        real node_lsb = (input_v_level / 2.0 * 1000.0 + offset) / LSB_MV;
+        int code = $floor(node_lsb) + 512;
+        return code < 0 ? 0 : code > 1023 ? 1023 : code;
+    endfunction
+
+    task automatic run_case(string name, real offset, real noise, int frames, real tone,
+                            real enable_delay, int step_forced = -1, int zeros_forced = 0);
+        int expected_trim_code, ideal, error;
+        int errors_before = failures;
+        real residual;
+
+        offset_mv = offset;
+        noise_mv = noise;
+        forced_step = step_forced;
+        forced_zeros = zeros_forced;
+        tone_v = tone;
+        tone_phase = random_below(360) * 3.14159265358979 / 180.0;
+        for (int f = 0; f < MAX_FRAMES; f++) dc_level_v[f] = 0.0;
+        for (int f = 4; f < 6 + frames; f++)
+            dc_level_v[f] = 2.0 * LSB_MV / 1000.0 * (random_below(1000) + 12 - 512 + 0.5);
+
+        en = 1'b0;
+        repeat (4) @(posedge clk);
+        for (int a = 0; a < MAX_CYCLES; a++) decision_at[a] = 1'bx;
+        for (int n = 0; n < MAX_FRAMES; n++) valid_code[n] = 'x;
+        #(enable_delay);
+        en = 1'b1;
+
+        wait (cycle_index == CALIBRATION_CYCLES + 32 * (frames - 1) + 24);
+
+        // Search against the comparator that the testbench drove
+        expected_trim_code = expected_trim(CALIBRATION_CYCLES);
+        if (trim !== 6'(expected_trim_code))
+            fail($sformatf("%s: trim %0d, expected %0d from the decisions", name, trim, expected_trim_code));
+        residual = offset + TRIM_STEP_MV * (trim - 31.5);
+        if (noise == 0.0 && step_forced < 0) begin
+            if (trim !== 6'(analytic_trim(offset)))
+                fail($sformatf("%s: trim %0d, expected %0d for %0.3f mV", name, trim,
+                               analytic_trim(offset), offset));
+            if (trim > 0 && trim < 63 && (residual > TRIM_STEP_MV / 2 + 1e-9 || residual < -TRIM_STEP_MV / 2))
+                fail($sformatf("%s: residual offset %0.3f mV", name, residual));
+        end
+        if (calibration_strobes != 6 * VOTES)
+            fail($sformatf("%s: %0d calibration strobes", name, calibration_strobes));
+        if (conversion_strobes != 10 * frames)
+            fail($sformatf("%s: %0d conversion strobes in %0d frames", name, conversion_strobes, frames));
+
+        // Codes against the input level that each bank sampled, with the offset left after trim
+        residual = offset + TRIM_STEP_MV * (trim - 31.5);
+        if (valid_codes != frames)
+            fail($sformatf("%s: %0d valid codes in %0d frames", name, valid_codes, frames));
+        for (int n = 0; n < valid_codes; n++) begin
+            ideal = ideal_code(dc_level_v[4 + n], residual);
+            error = int'(valid_code[n]) - ideal;
+            if (noise == 0.0 ? error != 0 : (error > 1 || error < -1))
+                fail($sformatf("%s: code %0d is %0d, expected %0d", name, n, valid_code[n], ideal));
+        end
+
+        $display("case %-12s offset %7.3f mV noise %5.3f mV trim %2d residual %7.3f mV codes %0d failures %0d",
+                 name, offset, noise, trim, offset + TRIM_STEP_MV * (trim - 31.5), valid_codes,
+                 failures - errors_before);
+    endtask
+
+    // Directed 8-of-16 and 9-of-16 votes on one step
+    task automatic run_tie(string name, int step, int zeros);
+        logic expected_bit;
+        expected_bit = zeros >= MAJORITY;
+        run_case(name, 0.1, 0.0, 1, 0.0, 11.0, step, zeros);
+        if (trim[5 - step] !== expected_bit)
+            fail($sformatf("%s: %0d zeros of 16 left trim bit %0d at %b", name, zeros, 5 - step,
+                           trim[5 - step]));
+    endtask
+
+    // Simulated-time limit, so that a stuck case ends the run without a result
+    initial begin
+        #(200_000.0);
+        $display("stopped at the time limit");
+        $finish;
+    end
+
+    initial begin
+        checking = 1'b1;
+
+        run_case("null", 0.0, 0.0, 3, 0.0, 5.0);
+        run_case("positive", 2.05, 0.0, 3, 0.2, 12.3);
+        run_case("negative", -4.62, 0.0, 3, 0.2, 20.1);
+        run_case("top", 9.1, 0.0, 2, 0.0, 27.0);
+        run_case("bottom", -9.2, 0.0, 2, 0.0, 3.3);
+        run_case("beyond", 12.0, 0.0, 2, 0.0, 16.0);
+        run_case("noisy_null", 0.0, 0.45, 3, 0.2, 8.8);
+        run_case("noisy_pos", 1.33, 0.45, 3, 0.0, 14.4);
+        run_case("noisy_neg", -2.71, 0.45, 3, 0.2, 22.2);
+        run_case("noisy_small", 0.07, 0.45, 3, 0.0, 9.9);
+        run_tie("tie_8", 2, 8);
+        run_tie("tie_9", 4, 9);
+        run_tie("tie_8_lsb", 5, 8);
+
+        // Restart in the middle of a conversion and in the middle of the search
+        run_case("before", 1.0, 0.0, 2, 0.0, 6.0);
+        wait (cycle_index == CALIBRATION_CYCLES + 3 * 32 + 10);
+        #(3.1);
+        en = 1'b0;
+        run_case("restart", -1.0, 0.0, 2, 0.0, 19.0);
+        en = 1'b0;
+        #(40.0);
+        en = 1'b1;
+        wait (cycle_index == SEARCH_FIRST + 50);
+        #(5.0);
+        en = 1'b0;
+        run_case("after_abort", 3.0, 0.0, 2, 0.0, 4.0);
+
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        checking = 1'b0;
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from waksar import measure
+from waksar.measure import LSB_INPUT, LSB_NODE, RecordError
+
+
+def test_ideal_ramp_has_zero_dnl():
+    ramp = np.linspace(-1.2, 1.2, 1024 * 64, endpoint=False) + LSB_INPUT / 128
+    dnl = measure.ramp_dnl(measure.ideal_code(ramp))
+    assert np.max(np.abs(dnl)) < 1e-9
+
+
+def test_ramp_with_a_wide_code_shows_it():
+    codes = measure.ideal_code(np.linspace(-1.2, 1.2, 1024 * 64, endpoint=False) + LSB_INPUT / 128)
+    codes[codes == 301] = 300
+    dnl = measure.ramp_dnl(codes)
+    assert dnl[300 - 1] == pytest.approx(1.0, abs=0.01)
+    assert dnl[301 - 1] == pytest.approx(-1.0, abs=0.01)
+
+
+def synthetic_sine(sndr_db, count=4096, cycles=67):
+    rng = np.random.default_rng(7)
+    amplitude = 1.0
+    noise_rms = amplitude / np.sqrt(2) / 10 ** (sndr_db / 20)
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    return amplitude * np.sin(phase) + rng.normal(0, noise_rms, count), cycles / count
+
+
+@pytest.mark.parametrize("target", [40.0, 56.0, 70.0])
+def test_sine_of_known_sndr(target):
+    samples, frequency = synthetic_sine(target)
+    assert measure.sndr_db(samples, 1.0, frequency) == pytest.approx(target, abs=0.5)
+
+
+def test_sine_scaled_by_two_is_not_read_as_the_same_sndr():
+    samples, frequency = synthetic_sine(56.0)
+    noise = samples - np.sin(2 * np.pi * frequency * np.arange(len(samples)))
+    louder_noise = np.sin(2 * np.pi * frequency * np.arange(len(samples))) + 2 * noise
+    assert measure.sndr_db(louder_noise, 1.0, frequency) == pytest.approx(56.0 - 6.02, abs=0.5)
+    assert abs(measure.sndr_db(louder_noise, 1.0, frequency) - 56.0) > 5
+
+
+@pytest.mark.parametrize("larger_is_worse, expected", [(True, ("slow_cold", 3.0)), (False, ("tt", 1.0))])
+def test_worst_pick_does_not_depend_on_order(larger_is_worse, expected):
+    forward = {"tt": 1.0, "slow_cold": 3.0, "fast_hot": 2.0}
+    backward = dict(reversed(list(forward.items())))
+    assert measure.worst(forward, larger_is_worse) == expected
+    assert measure.worst(backward, larger_is_worse) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(RecordError):
+        measure.worst({})
+
+
+def write_record(path, rows):
+    path.write_text("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+
+
+def test_record_reads_back(tmp_path):
+    record = tmp_path / "run.txt"
+    write_record(record, [[0, 0.1, 0, 1.8], [1e-9, 0.2, 1e-9, 0.0]])
+    table = measure.read_table(record, ["a", "b"])
+    assert table["a"].tolist() == [0.1, 0.2]
+    assert table["b"].tolist() == [1.8, 0.0]
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        measure.read_table(tmp_path / "absent.txt", ["a"])
+
+
+def test_truncated_record_fails(tmp_path):
+    record = tmp_path / "run.txt"
+    write_record(record, [[0, 0.1, 0, 1.8], [1e-9, 0.2, 1e-9, 0.0]])
+    record.write_text(record.read_text() + "2e-09 0.3 2e-09\n")
+    with pytest.raises(RecordError):
+        measure.read_table(record, ["a", "b"])
+
+
+def test_garbled_record_fails(tmp_path):
+    record = tmp_path / "run.txt"
+    record.write_text("0 0.1\n1e-9 nonsense\n")
+    with pytest.raises(RecordError):
+        measure.read_table(record, ["a"])
+
+
+def test_codes_are_read_msb_first_while_valid():
+    time = np.arange(6.0)
+    table = {"time": time, "valid": np.array([0, 1.8, 1.8, 0, 1.8, 0]),
+             "b1": np.array([0, 1.8, 1.8, 0, 0, 0]), "b0": np.array([0, 0, 0, 0, 1.8, 0])}
+    codes = measure.codes_at_strobes(table, ["b1", "b0"], "valid", 0.9)
+    assert [code for _, code in codes] == [2, 1]
+
+
+@pytest.mark.parametrize("code, residue, expected", [
+    (512, -0.75 * LSB_NODE, 512.25),
+    (513, 0.25 * LSB_NODE, 513.25),
+    (511, 0.60 * LSB_NODE, 511.60),
+    (510, -0.10 * LSB_NODE, 510.90),
+])
+def test_residue_reading_of_a_known_transfer(code, residue, expected):
+    assert measure.code_with_residue(code, residue) == pytest.approx(expected)
+
+
+def test_residue_reading_matches_the_input():
+    for voltage in np.linspace(-1.0, 1.0, 41) + 0.123 * LSB_INPUT:
+        node, code = voltage / 2, 0
+        for weight in [256, 128, 64, 32, 16, 8, 4, 2, 1, 0]:
+            decision = node > 0
+            code = 2 * code + int(decision)
+            node -= weight * LSB_NODE if decision else -weight * LSB_NODE
+        assert code == measure.ideal_code(voltage)
+        assert measure.code_with_residue(code, node) == pytest.approx(voltage / LSB_INPUT + 512, abs=1e-6)
+
+
+def test_endpoint_inl_of_a_bowed_transfer():
+    inputs = np.linspace(-1.08, 1.08, 9)
+    codes = inputs / LSB_INPUT + 512 + 1.5 * (1 - (inputs / 1.08) ** 2)
+    assert measure.endpoint_inl(inputs, codes) == pytest.approx(1.5, rel=1e-6)
+    assert measure.endpoint_inl(inputs[::-1], codes[::-1]) == pytest.approx(1.5, rel=1e-6)
+
+
+def test_endpoint_inl_ignores_gain_and_offset():
+    inputs = np.linspace(-1.08, 1.08, 9)
+    assert measure.endpoint_inl(inputs, 0.97 * inputs / LSB_INPUT + 520) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("transition, expected", [(0.5, 0.75), (-0.5, 0.75), (0.9, float("inf")), (-0.9, float("inf"))])
+def test_offset_bracket_on_both_sides_of_zero(transition, expected):
+    levels = [-0.75, 0.75]
+    conversions = [(level, 512 if level > transition else 511) for level in levels]
+    assert measure.offset_bound(conversions) == expected
+    assert measure.offset_bound(conversions[::-1]) == expected
+
+
+def test_offset_bracket_with_four_levels_is_tighter():
+    conversions = [(level, 512 if level > 0.1 else 511) for level in (-0.75, -0.25, 0.25, 0.75)]
+    assert measure.offset_bound(conversions) == 0.25

@@ -1,0 +1,1 @@
+"""waksar measurement code and behavioural model."""

@@ -1,0 +1,148 @@
+"""Measurements on converter records: codes, linearity, spectra and offset."""
+
+from pathlib import Path
+
+import numpy as np
+
+BITS = 10
+CODES = 1 << BITS
+VREF = 1.2
+FULL_SCALE = 2.0 * VREF
+LSB_INPUT = FULL_SCALE / CODES
+LSB_NODE = LSB_INPUT / 2.0
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file and return {name: array}.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    A missing, empty, ragged or non-numeric file raises RecordError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(columns):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {2 * len(columns)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise RecordError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    result = {"time": table[:, 0]}
+    for index, name in enumerate(columns):
+        result[name] = table[:, 2 * index + 1]
+    return result
+
+
+def ideal_code(differential_input):
+    """Offset-binary code of an ideal converter; the 511/512 transition is at zero."""
+    code = np.floor(np.asarray(differential_input) / LSB_INPUT) + CODES // 2
+    return np.clip(code, 0, CODES - 1).astype(int)
+
+
+def codes_at_strobes(table, bits, valid, threshold):
+    """Codes latched while `valid` is high, one per pulse, MSB first in `bits`."""
+    high = table[valid] > threshold
+    starts = np.flatnonzero(high[1:] & ~high[:-1]) + 1
+    if high[0]:
+        starts = np.insert(starts, 0, 0)
+    codes = []
+    for start in starts:
+        end = start
+        while end + 1 < len(high) and high[end + 1]:
+            end += 1
+        middle = (start + end) // 2
+        value = 0
+        for name in bits:
+            value = 2 * value + int(table[name][middle] > threshold)
+        codes.append((table["time"][middle], value))
+    return codes
+
+
+def code_with_residue(code, residue_node):
+    """Continuous code from the final code and the DAC-node residue after the last decision.
+
+    After nine monotonic steps the node holds v - sum of the switched weights. With b0 the
+    last decision, input/LSB + 512 = code - b0 + 1 + residue/LSB_node, which lies in
+    [code, code + 1) for an ideal converter. The fraction is limited to one LSB each way.
+    """
+    fraction = residue_node / LSB_NODE + 1 - (int(code) & 1)
+    return int(code) + float(np.clip(fraction, -1.0, 2.0))
+
+
+def endpoint_inl(inputs, codes):
+    """Largest distance, in LSB, of the points from the line through the first and last."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(inputs) < 3 or len(inputs) != len(codes):
+        raise RecordError("end-point fit needs at least three matched points")
+    order = np.argsort(inputs)
+    inputs, codes = inputs[order], codes[order]
+    slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
+    line = codes[0] + slope * (inputs - inputs[0])
+    ideal_slope = 1.0 / LSB_INPUT
+    return float(np.max(np.abs(codes - line)) * ideal_slope / slope)
+
+
+def ramp_dnl(codes):
+    """DNL of every inner code from a histogram of a slow, uniform ramp."""
+    codes = np.asarray(codes, dtype=int)
+    histogram = np.bincount(codes, minlength=CODES)[1:-1].astype(float)
+    if histogram.sum() == 0:
+        raise RecordError("ramp holds no inner code")
+    return histogram / histogram.mean() - 1.0
+
+
+def sndr_db(samples, sample_rate, signal_frequency, leakage_bins=3):
+    """SNDR of a coherently or Hann-windowed sampled sine, harmonics counted as distortion."""
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < 64:
+        raise RecordError("too few samples for a spectrum")
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    spectrum[: leakage_bins + 1] = 0.0
+    signal_bin = int(round(signal_frequency / sample_rate * count))
+    low, high = max(signal_bin - leakage_bins, 1), signal_bin + leakage_bins + 1
+    signal = spectrum[low:high].sum()
+    rest = spectrum.sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise RecordError("spectrum has no signal or no noise")
+    return float(10 * np.log10(signal / rest))
+
+
+def worst(figures, larger_is_worse=True):
+    """Worst of named figures, as (name, value); ties go to the first name in sort order."""
+    if not figures:
+        raise RecordError("no figures to pick from")
+    if larger_is_worse:
+        return min(figures.items(), key=lambda item: (-item[1], item[0]))
+    return min(figures.items(), key=lambda item: (item[1], item[0]))
+
+
+def offset_bound(conversions):
+    """Bound on the 511/512 transition, in LSB, from conversions near zero input.
+
+    `conversions` holds (input in LSB, code) pairs of one bank. A code of 512 or more means
+    the input lies above that bank's transition. The bound is the larger distance from zero
+    of the two inputs that bracket the transition. Without a bracket there is no bound.
+    """
+    below = [level for level, code in conversions if code < CODES // 2]
+    above = [level for level, code in conversions if code >= CODES // 2]
+    if not below or not above:
+        return float("inf")
+    lower, upper = max(below), min(above)
+    if lower >= upper:
+        return float("inf")
+    return float(max(abs(lower), abs(upper)))

@@ -1,0 +1,42 @@
+"""Running ngspice decks from command benches and reading what they print."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"(?i)^\s*error|doanalyses|simulation interrupted|timestep too small|no such vector|mismatched xspice")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_includes():
+    """Header and cell netlist that signoff hands a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def run(deck: Path, timeout: float = 3600) -> dict:
+    """Run one deck in batch mode and return the figures it printed as name = value."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as expired:
+        raise SimulationError(f"{deck}: no result after {timeout} s") from expired
+    log.write_text(result.stdout + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}), see {log}: {bad[:3]}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
