@@ -11,6 +11,7 @@ waksar calibration: start-up offset search, then the 511/512 transition brackete
 .csparam reference={vref}
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice
+.include $ROOT/netlist/comparator_trimmed.spice
 .include $ROOT/netlist/waksar_core.spice
 .include $ROOT/netlist/sequencer.spice
 .include $ROOT/netlist/waksar.spice
@@ -41,10 +42,11 @@ print time_us
 let trim_code = 0
 foreach bit 5 4 3 2 1 0
   meas tran trim_level find v(trim$bit) at=5.5u
-  let trim_code = 2 * trim_code + (trim_level > threshold)
+  let trim_code = 2 * trim_code + (trim_level gt threshold)
 end
 print trim_code
-meas tran search_node avg v(xadc.xcore.dacp,xadc.xcore.dacn) from=1.3u to=4.5u
+let search_difference = v(xadc.xcore.dacp) - v(xadc.xcore.dacn)
+meas tran search_node avg search_difference from=1.3u to=4.5u
 let search_node_uv = 1e6 * search_node
 print search_node_uv
 .endc

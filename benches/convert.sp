@@ -11,6 +11,7 @@ waksar convert: whole converter with its sequencer, five DC levels with a 1 MHz 
 .csparam reference={vref}
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice
+.include $ROOT/netlist/comparator_trimmed.spice
 .include $ROOT/netlist/waksar_core.spice
 .include $ROOT/netlist/sequencer.spice
 .include $ROOT/netlist/waksar.spice

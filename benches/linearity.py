@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from waksar import ngspice
+from waksar import model, ngspice
 from waksar.measure import RecordError, code_with_residue, codes_at_strobes, endpoint_inl, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,7 +14,7 @@ BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 
 
 def deck_text(header, netlist):
-    template = (ROOT / "benches" / "linearity.sp").read_text().replace("$ROOT", str(ROOT))
+    template = ngspice.inline_project((ROOT / "benches" / "linearity.sp").read_text(), ROOT)
     title, body = template.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
@@ -37,20 +37,35 @@ def transistor_points(workdir):
     return np.array(points)
 
 
+def model_points(workdir, inputs):
+    """The same nine inputs through the model, with this corner's unit and the drawn array."""
+    header, netlist = ngspice.signoff_includes()
+    unit_ff = model.unit_capacitance_ff(workdir, header)
+    parameters = model.read_array(Path(netlist).read_text()).parameters(
+        unit_ff, vref=float(os.environ["SIGNOFF_VREF"]))
+    return model.dc_transfer(parameters, inputs, common_mode=float(os.environ["SIGNOFF_VICM"]))
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     span = 0.9 * float(os.environ["SIGNOFF_VREF"])
     inputs = np.linspace(-span, span, 9)
     points = transistor_points(workdir)
-    for value, point in zip(inputs, points):
-        print(f"{value:+.3f} V -> {point:.3f}", file=sys.stderr)
+    modelled = model_points(workdir, inputs)
+    for value, point, expected in zip(inputs, points, modelled):
+        print(f"{value:+.3f} V -> {point:.3f}, model {expected:.3f}", file=sys.stderr)
+
+    inl = endpoint_inl(inputs, points)
+    model_inl = endpoint_inl(inputs, modelled)
     for index, point in enumerate(points):
         print(f"point_{index} = {point:.4f}")
-    print(f"inl_lsb = {endpoint_inl(inputs, points):.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"model_inl_lsb = {model_inl:.4f}")
+    print(f"model_difference_lsb = {abs(inl - model_inl):.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, ngspice.SimulationError, KeyError) as error:
+    except (RecordError, ngspice.SimulationError, KeyError, ValueError) as error:
         sys.exit(f"linearity: {error}")

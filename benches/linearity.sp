@@ -6,6 +6,7 @@ waksar linearity: nine DC inputs over 90% of full scale, code and final DAC-node
 .param span={0.9 * vref}
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice
+.include $ROOT/netlist/comparator_trimmed.spice
 .include $ROOT/netlist/waksar_core.spice
 .include $ROOT/netlist/sequencer.spice
 .include $ROOT/netlist/waksar.spice

@@ -1,4 +1,5 @@
 * waksar trim range: comparator with trim bank and bias at the MSB decision
+.include $ROOT/netlist/comparator_trimmed.spice
 .param vdiff=0 tcode=31 halfon=0
 
 * supplies and bias
@@ -18,8 +19,7 @@ Cdacn inn 0 9.5p
 * strobe as in conversion
 Vstrobe strobe 0 pulse(0 {vdd} 2n 100p 100p 15n 31.25n)
 
-Xcomparator inp inn strobe outp outn dec vbn vdd 0 comparator
-Xtrim outp outn t5 t4 t3 t2 t1 t0 half vdd 0 trim_bank
+Xtrimmed inp inn strobe t5 t4 t3 t2 t1 t0 half dec vbn vdd 0 comparator_trimmed
 
 * trim code
 Vt5 t5 0 {vdd*floor(tcode/32)}
@@ -31,7 +31,7 @@ Vt0 t0 0 {vdd*(tcode - 2*floor(tcode/2))}
 Vhalf half 0 {vdd*halfon}
 
 * Start the SR latch from dec = 0. A decision that does not resolve leaves it there.
-.ic v(xcomparator.q)=0 v(xcomparator.qb)={vdd}
+.ic v(xtrimmed.xcomparator.q)=0 v(xtrimmed.xcomparator.qb)={vdd}
 
 .control
 set num_threads=1

@@ -13,8 +13,8 @@ Xfront inp inn vref vcm
 + dacp dacn vdd vss front_end
 
 * comparator and trim
-Xcomparator dacp dacn strobe outp outn dec vbn vdd vss comparator
-Xtrim outp outn trim5 trim4 trim3 trim2 trim1 trim0 trim_half vdd vss trim_bank
+Xcomparator dacp dacn strobe trim5 trim4 trim3 trim2 trim1 trim0 trim_half dec vbn vdd vss
++ comparator_trimmed
 
 * trim gate drivers
 Xdrive_t5 t5 trim5 trim5_b vdd vss switch_driver

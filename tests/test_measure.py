@@ -138,3 +138,15 @@ def test_offset_bracket_on_both_sides_of_zero(transition, expected):
 def test_offset_bracket_with_four_levels_is_tighter():
     conversions = [(level, 512 if level > 0.1 else 511) for level in (-0.75, -0.25, 0.25, 0.75)]
     assert measure.offset_bound(conversions) == 0.25
+
+
+def test_project_includes_are_inlined_with_the_root(tmp_path):
+    from waksar.ngspice import inline_project
+
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "inner.spice").write_text(".model seq d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    deck = "title\n.include $ROOT/netlist/inner.spice\n.include /elsewhere/models.spice\n"
+    text = inline_project(deck, tmp_path)
+    assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
+    assert ".include /elsewhere/models.spice" in text
+    assert "$ROOT" not in text

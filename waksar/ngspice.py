@@ -21,6 +21,19 @@ def signoff_includes():
         raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
 
 
+def inline_project(text: str, root: Path) -> str:
+    """Inline every `.include $ROOT/...` of a deck, with $ROOT set, as signoff does for decks."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            included = Path(root) / words[1][len("$ROOT/"):]
+            lines.append(inline_project(included.read_text(), root))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
 def run(deck: Path, timeout: float = 3600) -> dict:
     """Run one deck in batch mode and return the figures it printed as name = value."""
     deck = Path(deck)
