@@ -4,20 +4,15 @@ import os
 import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, codes_at_strobes, offset_bound, read_table
+from waksar.measure import RecordError, offset_bound, valid_codes
 
 # bank and input level, in LSB, of the four valid codes in order
 CONVERSIONS = [("b", -0.75), ("a", -0.75), ("b", 0.75), ("a", 0.75)]
-BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 
 
 def main():
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "calibration.txt"
-    table = read_table(record, ["dvalid"] + BITS)
-    threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    codes = codes_at_strobes(table, BITS, "dvalid", threshold)
-    if len(codes) != len(CONVERSIONS):
-        raise RecordError(f"{record}: {len(codes)} valid codes, expected {len(CONVERSIONS)}")
+    _, codes = valid_codes(record, len(CONVERSIONS), float(os.environ["SIGNOFF_VDD"]) / 2)
 
     bounds = {}
     for bank in "ab":
@@ -36,4 +31,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RecordError, ValueError, KeyError) as error:
+        sys.exit(f"calibration: {error}")

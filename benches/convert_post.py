@@ -4,12 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, ideal_code, read_table, codes_at_strobes
+from waksar.measure import RecordError, ideal_code, valid_codes
 from waksar.sequencer_power import PowerError, sequencer_mw
 
 LEVELS = [-0.96, -0.48, 0.0, 0.48, 0.96]
 CONVERSION_START_NS = 5113.75
-BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 
 
 def power(folder):
@@ -29,11 +28,7 @@ def power(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     record = folder / "convert.txt"
-    table = read_table(record, ["dvalid"] + BITS)
-    threshold = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    codes = codes_at_strobes(table, BITS, "dvalid", threshold)
-    if len(codes) != len(LEVELS):
-        raise RecordError(f"{record}: {len(codes)} valid codes, expected {len(LEVELS)}")
+    _, codes = valid_codes(record, len(LEVELS), float(os.environ["SIGNOFF_VDD"]) / 2)
 
     errors = []
     for level, (time, code) in zip(LEVELS, codes):
@@ -49,5 +44,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, PowerError, ValueError) as error:
+    except (RecordError, PowerError, ValueError, KeyError) as error:
         sys.exit(f"convert: {error}")

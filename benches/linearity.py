@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from waksar import model, ngspice
-from waksar.measure import RecordError, code_with_residue, codes_at_strobes, endpoint_inl, read_table
+from waksar.measure import RecordError, code_with_residue, endpoint_inl, valid_codes
 
 ROOT = Path(__file__).resolve().parent.parent
-BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 
 
 def deck_text(header, netlist):
@@ -25,11 +24,7 @@ def transistor_points(workdir):
     deck.write_text(deck_text(header, netlist))
     ngspice.run(deck)
 
-    table = read_table(workdir / "linearity.txt", ["dvalid"] + BITS + ["residue"])
-    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-    codes = codes_at_strobes(table, BITS, "dvalid", threshold)
-    if len(codes) != 9:
-        raise RecordError(f"{len(codes)} valid codes, expected 9")
+    table, codes = valid_codes(workdir / "linearity.txt", 9, float(os.environ["SIGNOFF_VDD"]) / 2, ["residue"])
     points = []
     for time, code in codes:
         residue = float(np.interp(time, table["time"], table["residue"]))

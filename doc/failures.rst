@@ -45,3 +45,48 @@ Converter gain 4.4% high
    junctions of its three switches, about 52 fF, hold sampled charge too, while the same load on
    the DAC node cancels out of the code. Each bank capacitor is now 122 units, so the sampled
    capacitance of a bank side equals the DAC's 512 units again.
+
+Multi-finger switch stopped ngspice
+   A 16-finger switch with 0.42 um fingers stopped the simulation with a negative Eta0, because
+   ngspice picks the kit's model bin by total width and evaluates it per finger. Switches are
+   now single-finger devices with their junction areas written out.
+
+Comparator hysteresis of 1 mV
+   The NAND SR latch loaded the StrongARM nodes with a capacitance that depends on the held
+   state, so dec kept its old value for inputs up to 0.95 mV. Two inverters per side now sit
+   between the latch and the SR latch, and the hysteresis is below 1 uV.
+
+Trim step twice the estimate
+   The first trim bank gave 0.46 mV a step at tt, because a code step moves a cell on both
+   sides. A three-unit shunt in every cell and a five-unit fixed load bring the step to 0.28,
+   0.32 and 0.36 mV at slow_cold, tt and fast_hot.
+
+Half step left a systematic offset
+   Without a matching cell on the P side the half-step cell left an offset near -0.6 mV, and an
+   attenuated half cell gave 0.22 of a step in place of 0.5. The half step is now one unit cell
+   on the N side, matched by an always-off cell on the P side.
+
+Preamplifier loads never conducted
+   Diode loads of the standard pfet_01v8, with a threshold near 1 V, did not conduct at the
+   preamplifier current, so the outputs fell to 0.5 V after each decision and the pair entered
+   triode. The loads are low-Vt PMOS of 8/1 um.
+
+Latch clock delay spread 2.4 times over corners
+   The next inverter tripped near 0.5 V with a 1.1 V PMOS threshold at -40 C, which put the
+   latch 3.1 preamplifier time constants after release at slow_cold. A low-Vt PMOS of 0.35 um
+   length and a smaller delay capacitor give 1.2 to 2.0 time constants.
+
+Latch too fast for the time step
+   With a short StrongARM tail (4/0.15 um) the latch resolved in 50 ps, and time steps of 50 ps
+   or more gave wrong decisions (3 of 20 tt samples showed a negative trim step). A 0.5/1 um
+   tail spreads the integration over about 1 ns.
+
+Linearity deck lost its sequencer
+   The linearity command wrote its own deck, and the `$ROOT` inside the included sequencer
+   netlist reached ngspice unexpanded. ngspice only warned that the co-simulation had no ports,
+   and no code was flagged. The bench now inlines the project's netlists as signoff does for
+   decks, and the deck runner fails on that warning.
+
+Calibration bench read no trim code
+   A `>` inside a `let` of the control section is taken as output redirection, so the trim code
+   came out as zero. The comparison is now written with `gt`.

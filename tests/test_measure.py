@@ -150,3 +150,15 @@ def test_project_includes_are_inlined_with_the_root(tmp_path):
     assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
     assert ".include /elsewhere/models.spice" in text
     assert "$ROOT" not in text
+
+
+def test_valid_codes_count_must_match(tmp_path):
+    record = tmp_path / "run.txt"
+    row = lambda time, valid, code: [time, valid] + sum(
+        ([time, 1.8 * ((code >> bit) & 1)] for bit in range(9, -1, -1)), [])
+    rows = [row(0, 0, 0), row(1, 1.8, 700), row(2, 1.8, 700), row(3, 0, 0)]
+    write_record(record, rows)
+    _, codes = measure.valid_codes(record, 1, 0.9)
+    assert [code for _, code in codes] == [700]
+    with pytest.raises(RecordError):
+        measure.valid_codes(record, 2, 0.9)

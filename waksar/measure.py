@@ -70,6 +70,21 @@ def codes_at_strobes(table, bits, valid, threshold):
     return codes
 
 
+DOUT = [f"dout{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+def valid_codes(record, expected, threshold, extra=()):
+    """Codes flagged by DVALID in a record of dvalid, dout9 .. dout0 and `extra` columns.
+
+    Returns the table and the (time, code) pairs; a count other than `expected` fails.
+    """
+    table = read_table(record, ["dvalid"] + DOUT + list(extra))
+    codes = codes_at_strobes(table, DOUT, "dvalid", threshold)
+    if len(codes) != expected:
+        raise RecordError(f"{record}: {len(codes)} valid codes, expected {expected}")
+    return table, codes
+
+
 def code_with_residue(code, residue_node):
     """Continuous code from the final code and the DAC-node residue after the last decision.
 

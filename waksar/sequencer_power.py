@@ -176,7 +176,7 @@ def sequencer_mw(vcd, corner, vdd=None, work=None, start_ns=0.0):
     vdd = liberty_vdd if vdd is None else vdd
 
     activity = read_activity(vcd, start_ns=start_ns)
-    with tempfile.TemporaryDirectory(dir=work) as folder:
+    with tempfile.TemporaryDirectory(dir=Path(work).resolve() if work else None) as folder:
         folder = Path(folder)
         netlist = synthesise(liberty, folder)
         logic_w, clock_pins_f = analyse(liberty, netlist, activity, folder)
