@@ -56,25 +56,31 @@ first valid code appears 5.7 us after EN rises.
 
 ## Results
 
-Figures from the schematic with estimated wire loads, made by `signoff sim signoff/waksar.toml
-BENCH --corner CORNER` on this tree (bench and corner named in each row). The corners are tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low
-R and C). Rows with mismatch give the worst of their samples.
+Figures from the schematic with estimated wire loads, each made by `signoff sim
+signoff/waksar.toml BENCH --corner CORNER` on this tree, with the bench named in the last
+column. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
+fast_hot (ff, 1.98 V, 125 C, low R and C). Rows with mismatch give the worst of their samples.
 
-| Row | Limit | Figure | Bench, corner |
-|---|---|---|---|
-| Code error, five DC levels with a 1 MHz interferer | 16 LSB | 1 LSB | convert, tt |
-| Power, transistors and sequencer | 0.9 mW | 0.424 mW (0.238 + 0.186) | convert, tt |
-| End-point linearity error, nine inputs | 2 LSB | 0.049 LSB | linearity, tt |
-| Offset after calibration, bound per bank | 1 LSB | 0.75 LSB | calibration, tt, 3 samples |
-| Calibration time from EN | 10 us | 5.06 us | calibration, tt, 3 samples |
-| Trim steps to spare | 1 | 24 / 22 / 25 | trim, tt / slow_cold / fast_hot, 20 samples |
-| Input-referred noise, .noise estimate | 1.1 mV | 0.347 / 0.286 / 0.433 mV | noise, tt / slow_cold / fast_hot |
-| Notch rejection at 1 MHz | 34 dB | 77.7 / 79.8 / 77.7 dB | notch, tt / slow_cold / fast_hot, 5 samples |
-| SNDR, 20 kHz at -1 dBFS, model | 54 dB | 59.7 dB | model, tt |
-| Bit-cycle settling (project row) | 0.25 LSB | 0.0033 LSB | settling, slow_cold |
-| Sequencer bench failures | 0 | 0 | logic |
-| Sequencer setup and hold slack, routed | 0 ns | 6.81 ns and 0.132 ns | flow |
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Code error, five DC levels with a 1 MHz interferer | 16 LSB | 1 LSB | 4 LSB | 4 LSB | convert |
+| Power, transistors and sequencer | 0.9 mW | 0.424 mW | | | convert |
+| End-point linearity error, nine inputs | 2 LSB | 0.049 LSB | 0.067 LSB | 0.131 LSB | linearity |
+| Model against transistors, linearity error | 1 LSB | 0.047 LSB | 0.065 LSB | 0.122 LSB | linearity |
+| Offset after calibration, bound per bank, 3 samples | 1 LSB | 0.75 LSB | 0.75 LSB | 0.75 LSB | calibration |
+| Calibration time from EN, 3 samples | 10 us | 5.06 us | 5.06 us | 5.06 us | calibration |
+| Trim steps to spare, 20 samples | 1 | 24 | 22 | 25 | trim |
+| Input-referred noise, .noise estimate | 1.1 mV | 0.347 mV | 0.286 mV | 0.433 mV | noise |
+| Notch rejection at 1 MHz, 5 samples | 34 dB | 77.7 dB | 79.8 dB | 77.7 dB | notch |
+| SNDR, 20 kHz at -1 dBFS, model | 54 dB | 59.7 dB | 60.0 dB | 59.3 dB | model |
+| Bit-cycle settling (project row) | 0.25 LSB | | 0.0033 LSB | | settling |
+| Bias start-up (project row) | 1000 ns | 11.3 ns | | | bias |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic |
+| Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.81 ns, 0.132 ns, 0 | | | flow |
+
+The power row and the project rows are held at the corners shown. The flow times the slow and
+fast sky130_fd_sc_hd libraries (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V) with a 5%
+derate. More figures (gain error, offset before calibration, area) are in `doc/datasheet.rst`.
 
 The transistor benches are noiseless, because ngspice devices make no noise in a transient. The
 offset bound is therefore that of mismatch alone, and the effect of comparator noise on the
@@ -120,9 +126,9 @@ One CPU each, measured on this machine with `signoff sim`.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
-| convert | 9.9 us | 5.5 min (tt) | 3 |
-| calibration | 8.9 us | 7 min (tt) | 9 |
-| linearity | 13.9 us | 10 min (tt) | 3 |
+| convert | 9.9 us | 5.5 min (tt), 7.2 to 7.4 min (slow_cold, fast_hot) | 3 |
+| calibration | 8.9 us | 6.5 to 7 min | 9 |
+| linearity | 13.9 us | 10 to 11.5 min | 3 |
 | trim | 12 bisection steps and a 6-step search | 10 s | 60 |
 | notch | four 1.06 us runs | 35 s | 15 |
 | noise, model | .noise and short transients | 12 s | 3 each |
