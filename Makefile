@@ -3,6 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/waksar.toml
 
+# benches and their scripts import the project's own package from the tree
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 .PHONY: all test convert signoff clean
 
 all: rtl

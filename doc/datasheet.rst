@@ -7,7 +7,8 @@ offset-binary code at 1 MS/s from a 32 MHz clock. Each code is the mean of four 
 offset at every rise of EN and raises READY 5.06 us later.
 
 Every figure here comes from the schematic with estimated wire loads, because no block is drawn
-yet. Each names the bench and corner of the `signoff sim` run that made it. The corners are tt
+yet. Unless a line says otherwise, the figures are those of the whole ``signoff run`` that
+``.ci/run`` made in a fresh clone of commit d94fee3, and each names its bench. The corners are tt
 (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C).
 
 Transfer
@@ -41,7 +42,7 @@ inputs as the code plus the final DAC-node residue. The inputs span 2.16 V, 921.
      - convert
 
 The gain moves over corners because the MIM units move with the capacitor corner (9.25, 11.24
-and 7.52 fF a unit at tt, slow_cold and fast_hot, from the model bench) while the top-plate
+and 7.52 fF a unit at tt, slow_cold and fast_hot, printed by the model bench) while the top-plate
 straps of the bank capacitors, about 52 fF each, do not.
 
 .. image:: linearity.png
@@ -86,9 +87,9 @@ Noise and dynamic range
      - 59.3 dB
      - model
    * - Rejection of a 1 MHz tone, worst phase and sample
-     - 77.7 dB
-     - 79.8 dB
-     - 77.7 dB
+     - 78.0 dB
+     - 64.5 dB
+     - 79.6 dB
      - notch
 
 The SNDR is a figure of the behavioural model, with its unit capacitance, array and noise taken
@@ -107,5 +108,6 @@ The area is not known until the array is drawn. The plan estimates 0.07 mm2, mos
 capacitor array of 2976 units and its dummies at a 3.6 um pitch. The routed sequencer occupies
 4640 um2 of standard cells (flow).
 
-The plots are written by ``doc/plots.py`` from the linearity runs at the three corners and from
-the model.
+The plots are written by ``doc/plots.py`` from the output of the linearity bench at the three
+corners (``signoff sim`` runs of the same circuits, whose figures equal those of the CI run) and
+from the model.

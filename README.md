@@ -56,8 +56,9 @@ first valid code appears 5.7 us after EN rises.
 
 ## Results
 
-Figures from the schematic with estimated wire loads, each made by `signoff sim
-signoff/waksar.toml BENCH --corner CORNER` on this tree, with the bench named in the last
+Figures from the schematic with estimated wire loads, all from one whole `signoff run
+signoff/waksar.toml` made by `.ci/run` in a fresh clone of commit d94fee3, whose circuits are
+those of this tree. Its verdict was SIGNOFF PASS. The bench of each row is named in the last
 column. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
 fast_hot (ff, 1.98 V, 125 C, low R and C). Rows with mismatch give the worst of their samples.
 
@@ -71,10 +72,10 @@ fast_hot (ff, 1.98 V, 125 C, low R and C). Rows with mismatch give the worst of 
 | Calibration time from EN, 3 samples | 10 us | 5.06 us | 5.06 us | 5.06 us | calibration |
 | Trim steps to spare, 20 samples | 1 | 24 | 22 | 25 | trim |
 | Input-referred noise, .noise estimate | 1.1 mV | 0.347 mV | 0.286 mV | 0.433 mV | noise |
-| Notch rejection at 1 MHz, 5 samples | 34 dB | 77.7 dB | 79.8 dB | 77.7 dB | notch |
+| Notch rejection at 1 MHz, 5 samples | 34 dB | 78.0 dB | 64.5 dB | 79.6 dB | notch |
 | SNDR, 20 kHz at -1 dBFS, model | 54 dB | 59.7 dB | 60.0 dB | 59.3 dB | model |
-| Bit-cycle settling (project row) | 0.25 LSB | | 0.0033 LSB | | settling |
-| Bias start-up (project row) | 1000 ns | 11.3 ns | | | bias |
+| Bit-cycle settling (project row) | 0.25 LSB | | 0.0035 LSB | | settling |
+| Bias start-up (project row) | 1000 ns | 11.3 ns | 12.6 ns | 10.4 ns | bias |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic |
 | Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.81 ns, 0.132 ns, 0 | | | flow |
 
@@ -98,13 +99,14 @@ command that judges every row. Only a `signoff run` whose last line is `SIGNOFF 
 off. The other verdicts (`SIGNOFF OPEN` while rows stand in `signoff/pending`) are not.
 
 ```
-pip install -e ".[test]"
-make convert       # the whole converter at typical, printing its codes
+make convert       # builds the sequencer and runs the whole converter at typical, printing its codes
 make test          # the tests
 ```
 
-`make signoff` runs the whole sign-off (about 30 minutes on 8 cores), and `.ci/run` does what
-CI does: installs the Python packages, builds the sequencer, runs the tests and `signoff run`.
+Both need numpy, scipy, pytest and matplotlib (`pip install -e ".[test]"` installs them with the
+package). `make signoff` runs the whole sign-off, about 30 minutes on 8 cores. `.ci/run` does
+what CI does: it installs the Python packages, builds the sequencer, runs the tests and then
+`signoff run` on `signoff/waksar.toml`.
 
 ## Layout of the tree
 
@@ -122,7 +124,9 @@ CI does: installs the Python packages, builds the sequencer, runs the tests and 
 
 ## CPU time
 
-One CPU each, measured on this machine with `signoff sim`.
+One CPU each, measured on this machine with `signoff sim`. The whole `signoff run` of commit
+d94fee3 took 26 minutes on 8 cores with `-j 8`: 1186 s for the rows and 288 s for the three
+planted faults.
 
 | Bench | Simulated time | CPU time a run | Runs in CI |
 |---|---|---|---|
