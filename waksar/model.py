@@ -1,10 +1,12 @@
 """Behavioural model of waksar: boxcar sampling, charge sharing, monotonic SAR and comparator."""
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from .measure import CODES, LSB_INPUT, LSB_NODE, sndr_db
+from .measure import code_with_residue, sndr_db
+from .ngspice import SimulationError, run
 
 UNIT_FF = 9.25
 BANK_UNITS = 122
@@ -133,8 +135,6 @@ def convert(parameters, positive, negative, bank=0, rng=None):
 
 def dc_transfer(parameters, inputs, common_mode=0.9, bank=0):
     """Code plus residue at DC differential inputs, noiseless, as the linearity bench reads it."""
-    from .measure import code_with_residue
-
     points = []
     for value in inputs:
         code, residue = convert(parameters, [common_mode + value / 2] * 4, [common_mode - value / 2] * 4, bank)
@@ -170,10 +170,6 @@ def sine_sndr(parameters, frequency=20e3, level_dbfs=-1.0, count=4096, seed=1):
 
 def unit_capacitance_ff(folder, header):
     """The 2 x 2 um MIM unit at the corner that the header sets, from a small-signal run."""
-    from pathlib import Path
-
-    from .ngspice import SimulationError, run
-
     deck = Path(folder) / "model_unit.sp"
     deck.write_text(f"""* one MIM unit at this corner
 .include {header}
