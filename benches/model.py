@@ -9,6 +9,7 @@ from waksar.measure import worst
 from waksar.ngspice import SimulationError, signoff_includes
 from waksar.noise import measure as measure_noise
 
+ROOT = Path(__file__).resolve().parent.parent
 MISMATCH_SEEDS = range(1, 11)
 
 
@@ -20,7 +21,7 @@ def main():
     # block runs at this corner
     unit_ff = model.unit_capacitance_ff(folder, header)
     array = model.read_array(Path(netlist).read_text())
-    noise = measure_noise(folder, header, netlist, vdd, temperature)
+    noise = measure_noise(folder, header, netlist, ROOT, vdd, temperature)
     values = dict(vref=float(os.environ["SIGNOFF_VREF"]),
                   comparator_noise_v=1e-3 * noise["comparator_node_mv"],
                   input_noise_v=1e-3 * noise["sampling_input_mv"])

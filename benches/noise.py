@@ -7,10 +7,12 @@ from pathlib import Path
 from waksar.ngspice import SimulationError, signoff_includes
 from waksar.noise import measure
 
+ROOT = Path(__file__).resolve().parent.parent
+
 
 def main():
     header, netlist = signoff_includes()
-    figures = measure(Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist,
+    figures = measure(Path(os.environ.get("SIGNOFF_DIR", ".")), header, netlist, ROOT,
                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

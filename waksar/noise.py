@@ -11,45 +11,50 @@ import numpy as np
 
 from .ngspice import SimulationError, inline_project, run
 
-ROOT = Path(__file__).resolve().parents[1]
-
-SAMPLING_DECK = ROOT / "benches" / "noise_sampling.sp"
+# decks of the project tree that the bench runs from, which may be a patched copy
+SAMPLING_DECK = Path("benches") / "noise_sampling.sp"
 LATCH_DEVICES = ("Xsa_tail", "Xsa_in_p", "Xsa_in_n")
 INPUT_STEP = 1e-3
 SHARING_GAIN = 0.5
 BAND = (1e3, 100e9)
 
-CIRCUIT = """
+COMPARATOR = Path("netlist") / "comparator_trimmed.spice"
+
+# The trim sits at mid code with its half step on, as during the search. The preamp outputs and
+# the latch are probed inside the shared netlist, so every bench sees the same wiring.
+CIRCUIT = """.include {comparator}
 VDD vdd 0 {{vdd}}
 VREF vref_source 0 {{vref}}
 Rvref vref_source vref 50
 Xbias vref vbn vcm vdd 0 bias
-Xcomparator inp inn strobe outp outn dec vbn vdd 0 comparator
-Xtrim outp outn vdd 0 0 0 0 0 0 vdd 0 trim_bank
+Xtrimmed inp inn strobe vdd 0 0 0 0 0 vdd dec vbn vdd 0 comparator_trimmed
 {inputs}
 {strobe}
 """
+OUTP = "xtrimmed.outp"
+OUTN = "xtrimmed.outn"
+CORE = "xtrimmed.xcomparator"
 
 TRANSIENT = """* comparator timing and preamp gain at the decision
 .include {header}
 .include {netlist}
 {circuit}
-.ic v(xcomparator.q)=0 v(xcomparator.qb)={{vdd}}
+.ic v({core}.q)=0 v({core}.qb)={{vdd}}
 .control
 set num_threads=1
 tran 10p 16n
-meas tran t_release when v(xcomparator.release)={half} rise=1
-meas tran t_clock when v(xcomparator.clock)={half} rise=1
-let difference = v(outp) - v(outn)
-let common = (v(outp) + v(outn))/2
-let inner = (v(xcomparator.int_n) + v(xcomparator.int_p))/2
-meas tran difference_at_clock find difference when v(xcomparator.clock)={half} rise=1
-meas tran common_at_clock find common when v(xcomparator.clock)={half} rise=1
+meas tran t_release when v({core}.release)={half} rise=1
+meas tran t_clock when v({core}.clock)={half} rise=1
+let difference = v({outp}) - v({outn})
+let common = (v({outp}) + v({outn}))/2
+let inner = (v({core}.int_n) + v({core}.int_p))/2
+meas tran difference_at_clock find difference when v({core}.clock)={half} rise=1
+meas tran common_at_clock find common when v({core}.clock)={half} rise=1
 echo "t_release = $&t_release"
 echo "t_clock = $&t_clock"
 echo "difference_at_clock = $&difference_at_clock"
 echo "common_at_clock = $&common_at_clock"
-wrdata {data} inner v(xcomparator.latch_n) v(xcomparator.latch_p) v(xcomparator.clock)
+wrdata {data} inner v({core}.latch_n) v({core}.latch_p) v({core}.clock)
 .endc
 .end
 """
@@ -62,9 +67,9 @@ PREAMP = """* preamp held released, small signal
 set num_threads=1
 op
 ac dec 20 {low} {high}
-let gain = mag(v(outp) - v(outn))
+let gain = mag(v({outp}) - v({outn}))
 wrdata {gain_data} gain
-noise v(outp,outn) Vdifference dec 20 {low} {high}
+noise v({outp},{outn}) Vdifference dec 20 {low} {high}
 setplot noise1
 wrdata {noise_data} onoise_spectrum
 .endc
@@ -171,14 +176,14 @@ def first_fall(time, wave, level, after):
     return float(np.interp(level, [wave[k], wave[k - 1]], [time[k], time[k - 1]]))
 
 
-def transient(folder, header, netlist, vdd, vdiff):
+def transient(folder, header, netlist, root, vdd, vdiff):
     name = "noise_transient_" + ("p" if vdiff > 0 else "n")
     data = folder / f"{name}.dat"
-    circuit = CIRCUIT.format(inputs=SOURCE_INPUTS.format(vdiff=vdiff),
+    circuit = CIRCUIT.format(comparator=root / COMPARATOR, inputs=SOURCE_INPUTS.format(vdiff=vdiff),
                              strobe="Vstrobe strobe 0 pulse(0 {vdd} 2n 100p 100p 15n 31.25n)")
     deck = folder / f"{name}.sp"
     deck.write_text(TRANSIENT.format(header=header, netlist=netlist, circuit=circuit, half=vdd / 2,
-                                     data=data.name))
+                                     data=data.name, core=CORE, outp=OUTP, outn=OUTN))
     figures = run(deck)
     for key in ("t_release", "t_clock", "difference_at_clock", "common_at_clock"):
         if key not in figures:
@@ -194,12 +199,13 @@ def transient(folder, header, netlist, vdd, vdiff):
     return figures
 
 
-def preamp_noise(folder, header, netlist):
+def preamp_noise(folder, header, netlist, root):
     gain_data, noise_data = folder / "noise_preamp_gain.dat", folder / "noise_preamp.dat"
-    circuit = CIRCUIT.format(inputs=DIFFERENTIAL_INPUTS.format(vdiff=0), strobe="Vstrobe strobe 0 {vdd}")
+    circuit = CIRCUIT.format(comparator=root / COMPARATOR, inputs=DIFFERENTIAL_INPUTS.format(vdiff=0),
+                             strobe="Vstrobe strobe 0 {vdd}")
     deck = folder / "noise_preamp.sp"
     deck.write_text(PREAMP.format(header=header, netlist=netlist, circuit=circuit, low=BAND[0], high=BAND[1],
-                                  gain_data=gain_data.name, noise_data=noise_data.name))
+                                  gain_data=gain_data.name, noise_data=noise_data.name, outp=OUTP, outn=OUTN))
     run(deck)
     response = read_columns(gain_data)
     gain, edge = bandwidth_of(response[:, 0], response[:, 1])
@@ -237,12 +243,13 @@ def latch_noise(folder, header, netlist, common, inner, duration):
     return integrate_density(spectrum[:, 0], spectrum[:, 1], integrator_weight(spectrum[:, 0], duration))
 
 
-def sampling_noise(folder, header, netlist):
-    if not SAMPLING_DECK.is_file():
-        raise SimulationError(f"{SAMPLING_DECK} is missing")
-    title, _, body = SAMPLING_DECK.read_text().partition("\n")
+def sampling_noise(folder, header, netlist, root):
+    source = root / SAMPLING_DECK
+    if not source.is_file():
+        raise SimulationError(f"{source} is missing")
+    title, _, body = source.read_text().partition("\n")
     deck = folder / SAMPLING_DECK.name
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{inline_project(body, ROOT)}")
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{inline_project(body, root)}")
     figures = run(deck)
     if "sampling_input_mv" not in figures:
         raise SimulationError(f"{deck} printed no sampling_input_mv")
@@ -269,19 +276,19 @@ echo "resistor_noise = $&onoise_total"
     return abs(measured / expected - 1) < 0.1
 
 
-def measure(folder, header, netlist, vdd, temperature):
+def measure(folder, header, netlist, root, vdd, temperature):
     """Input-referred noise and its parts, in mV, at the corner that the header sets."""
     if not resistor_is_noisy(folder, header, temperature):
         raise SimulationError("res_high_po shows no thermal noise in .noise")
 
     # decision time and gain reached then
-    high = transient(folder, header, netlist, vdd, INPUT_STEP / 2)
-    low = transient(folder, header, netlist, vdd, -INPUT_STEP / 2)
+    high = transient(folder, header, netlist, root, vdd, INPUT_STEP / 2)
+    low = transient(folder, header, netlist, root, vdd, -INPUT_STEP / 2)
     decision_time = high["t_clock"] - high["t_release"]
     gain_at_decision = (high["difference_at_clock"] - low["difference_at_clock"]) / INPUT_STEP
 
     # preamp, settled and then scaled to the decision time
-    settled_gain, tau, output_rms = preamp_noise(folder, header, netlist)
+    settled_gain, tau, output_rms = preamp_noise(folder, header, netlist, root)
     preamp_rms = output_rms / settled_gain * settling_factor(decision_time, tau)
 
     # latch input pair over its integration window, through the preamp gain
@@ -290,7 +297,7 @@ def measure(folder, header, netlist, vdd, temperature):
     latch_referred = latch_rms / gain_at_decision
 
     node_rms = math.hypot(preamp_rms, latch_referred)
-    sampling_mv = sampling_noise(folder, header, netlist)
+    sampling_mv = sampling_noise(folder, header, netlist, root)
     input_mv = math.hypot(1e3 * node_rms / SHARING_GAIN, sampling_mv)
 
     figures = {
