@@ -6,11 +6,22 @@ CONFIG := signoff/waksar.toml
 # benches and their scripts import the project's own package from the tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all test convert signoff clean
+.PHONY: all test convert signoff layout clean
 
 all: rtl
 
 include make/sequencer.mk
+
+# capacitor array, drawn from the kit's MIM generator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cap_array.gds
+
+build/layout/cap_array.gds: layout/cap_array.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/cap_array.log 2>&1
+	@test -s $@ || (tail -20 build/layout/cap_array.log; exit 1)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

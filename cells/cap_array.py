@@ -6,21 +6,11 @@ from pathlib import Path
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 
-# A bank capacitor's top-plate strap and the junctions of its three switches (about 52 fF) hold
-# sampled charge too, so 128 units gave 4.4% too much gain. 122 units bring the sampled
-# capacitance of a bank side back to the DAC's 512 units.
+# A bank capacitor's top-plate strap and the junctions of its three switches hold sampled charge
+# too, so 128 units gave 4.4% too much gain. 122 units bring the sampled capacitance of a bank
+# side back to the DAC's 512 units. layout/cap_array.tcl draws the same count.
 BANK_UNITS = 122
 DAC_BITS = range(8, -1, -1)
-
-# Wire loads, estimated before layout. A DAC bottom plate carries 5% of its MIM value to the
-# substrate: the metal3 plate with its 0.14 um enclosure (12.37 aF/um2) and mostly its fringe
-# (41 aF/um), about 0.46 fF a unit. Bank bottom plates sit on vss, so theirs does nothing.
-# Top plates are strapped in metal4 across the common-centroid array, about 500 um of strap for
-# a 128-unit bank capacitor and twice that for a DAC side with its lead to the comparator.
-BOTTOM_FRACTION = 0.05
-UNIT_FARAD = 9.25e-15
-BANK_TOP_WIRE = 40e-15
-DAC_TOP_WIRE = 80e-15
 
 
 def bank_nodes():
@@ -49,19 +39,14 @@ def netlist():
         lines.append("")
         lines.append(f"* bank capacitor {node[1:]}")
         lines += units(node, node, "vss", BANK_UNITS)
-        lines.append(f"Cwire_{node} {node} vss {BANK_TOP_WIRE:g}")
 
     for side in "pn":
         top = f"dac{side}"
         lines.append("")
         lines.append(f"* dac {side} side")
         for bit in DAC_BITS:
-            count = 2 ** bit
-            lines += units(f"d{side}{bit}", top, f"b{side}{bit}", count)
-            lines.append(f"Cbottom_{side}{bit} b{side}{bit} vss {BOTTOM_FRACTION * count * UNIT_FARAD:.4g}")
+            lines += units(f"d{side}{bit}", top, f"b{side}{bit}", 2 ** bit)
         lines += units(f"d{side}d", top, f"b{side}d", 1)
-        lines.append(f"Cbottom_{side}d b{side}d vss {BOTTOM_FRACTION * UNIT_FARAD:.4g}")
-        lines.append(f"Cwire_{top} {top} vss {DAC_TOP_WIRE:g}")
 
     lines.append(".ends cap_array")
     return "\n".join(lines) + "\n"
