@@ -1,5 +1,6 @@
 """Behavioural model of waksar: boxcar sampling, charge sharing, monotonic SAR and comparator."""
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -19,30 +20,105 @@ UNIT_EDGE_UM = 0.15
 UNIT_SIGMA = MIM_MATCHING_UM / (2.0 + UNIT_EDGE_UM)
 
 
+# every net of cap_array; ground stands for vss and the substrate
+BIT_NAMES = [str(bit) for bit in range(8, -1, -1)] + ["d"]
+GROUND = "vss"
+NETS = [GROUND] + [f"{kind}{side}{name}" for side in "pn" for kind, names in
+                   (("dac", [""]), ("b", BIT_NAMES), ("ta", "0123"), ("tb", "0123")) for name in names]
+
+
 @dataclass
 class Parameters:
     vref: float = 1.2
-    # capacitors in fF, per side: DAC bits MSB first then the dummy, banks [bank][capacitor]
+    # capacitors in fF, per side: DAC node to each bit's bottom plate, MSB first, then the dummy;
+    # banks [bank][capacitor] from top plate to vss
     dac_p: np.ndarray = field(default_factory=lambda: np.array(DAC_UNITS + [1]) * UNIT_FF)
     dac_n: np.ndarray = field(default_factory=lambda: np.array(DAC_UNITS + [1]) * UNIT_FF)
     bank_p: np.ndarray = field(default_factory=lambda: np.full((2, 4), BANK_UNITS * UNIT_FF))
     bank_n: np.ndarray = field(default_factory=lambda: np.full((2, 4), BANK_UNITS * UNIT_FF))
     node_parasitic_ff: float = 0.0
+    # further capacitance between any two nets of NETS, in fF, as extracted
+    couplings: dict = field(default_factory=dict)
     comparator_offset_v: float = 0.0
     comparator_noise_v: float = 0.0
     input_noise_v: float = 0.0
 
+    def matrix(self):
+        """Capacitance between every pair of NETS, in fF."""
+        index = {name: position for position, name in enumerate(NETS)}
+        matrix = np.zeros((len(NETS), len(NETS)))
+
+        def add(first, second, value):
+            if first not in index or second not in index:
+                raise ValueError(f"no net {first if first not in index else second} in cap_array")
+            if first != second:
+                matrix[index[first], index[second]] += value
+                matrix[index[second], index[first]] += value
+
+        for side, dac, banks in (("p", self.dac_p, self.bank_p), ("n", self.dac_n, self.bank_n)):
+            for bit, value in zip(BIT_NAMES, dac):
+                add(f"dac{side}", f"b{side}{bit}", value)
+            for bank, values in zip("ab", banks):
+                for capacitor, value in enumerate(values):
+                    add(f"t{bank}{side}{capacitor}", GROUND, value)
+            add(f"dac{side}", GROUND, self.node_parasitic_ff)
+        for (first, second), value in self.couplings.items():
+            add(first, second, value)
+        return matrix
+
+
+class SharedNodes:
+    """Charge balance of one bank shared onto the DAC, both sides at once.
+
+    Each side's node is its DAC top plate joined to the bank's four top plates. Every other net
+    is driven: bottom plates at VREF or ground, everything else at a constant voltage, which
+    therefore acts as ground. Couplings between the two nodes are solved together.
+    """
+
+    def __init__(self, parameters, bank):
+        self.vref = parameters.vref
+        self.matrix = parameters.matrix()
+        index = {name: position for position, name in enumerate(NETS)}
+        self.nodes = [[index[f"dac{side}"]] + [index[f"t{'ab'[bank]}{side}{k}"] for k in range(4)]
+                      for side in "pn"]
+        self.bits = [[index[f"b{side}{bit}"] for bit in BIT_NAMES] for side in "pn"]
+        node = [self.matrix[members].sum(axis=0) for members in self.nodes]
+        inside = np.zeros((2, len(NETS)), dtype=bool)
+        for side, members in enumerate(self.nodes):
+            inside[side, members] = True
+        totals = [node[side][~inside[side]].sum() for side in range(2)]
+        cross = node[0][inside[1]].sum()
+        self.inverse = np.linalg.inv(np.array([[totals[0], -cross], [-cross, totals[1]]]))
+        # node voltage change, both sides, when one bottom plate falls from VREF to ground
+        self.steps = [[-self.vref * self.inverse @ np.array([node[0][bit], node[1][bit]])
+                       for bit in self.bits[side]] for side in range(2)]
+        self.coupling = node
+
+    def share(self, samples_p, samples_n):
+        """Both node voltages once the samples are shared onto the reset DAC."""
+        before = np.zeros(len(NETS))
+        for side, samples in enumerate((samples_p, samples_n)):
+            before[self.nodes[side][0]] = self.vref
+            before[self.nodes[side][1:]] = samples
+            before[self.bits[side]] = self.vref
+        charge = before * self.matrix.sum(axis=1) - self.matrix @ before
+        driven = [self.coupling[side][np.concatenate(self.bits)].sum() * self.vref for side in range(2)]
+        right = np.array([charge[self.nodes[side]].sum() + driven[side] for side in range(2)])
+        return self.inverse @ right
+
 
 @dataclass
 class Array:
-    """Unit counts and wire loads (fF) of cap_array, as drawn in its netlist."""
-    dac_p: np.ndarray
-    dac_n: np.ndarray
-    bank_p: np.ndarray
-    bank_n: np.ndarray
-    bank_wire_p: np.ndarray
-    bank_wire_n: np.ndarray
-    node_wire_ff: float
+    """MIM units of every plate pair of cap_array and the parasitic capacitance (fF) between its nets."""
+    units: dict
+    parasitics: dict
+
+    def dac(self, side):
+        return np.array([self.units.get((f"dac{side}", f"b{side}{bit}"), 0) for bit in BIT_NAMES])
+
+    def bank(self, side):
+        return np.array([[self.units.get((f"t{name}{side}{index}", GROUND), 0) for index in range(4)]
+                         for name in "ab"])
 
     def parameters(self, unit_ff, seed=None, **values):
         """Model parameters with each unit drawn at the kit's matching, or nominal without a seed."""
@@ -54,58 +130,82 @@ class Array:
                 return units * unit_ff
             return unit_ff * (units + rng.normal(0, UNIT_SIGMA, units.shape) * np.sqrt(units))
 
-        return Parameters(dac_p=capacitance(self.dac_p), dac_n=capacitance(self.dac_n),
-                          bank_p=capacitance(self.bank_p) + self.bank_wire_p,
-                          bank_n=capacitance(self.bank_n) + self.bank_wire_n,
-                          node_parasitic_ff=self.node_wire_ff, **values)
+        expected = {(f"dac{side}", f"b{side}{bit}") for side in "pn" for bit in BIT_NAMES}
+        expected |= {(f"t{name}{side}{index}", GROUND) for side in "pn" for name in "ab" for index in range(4)}
+        couplings = dict(self.parasitics)
+        for pair, count in sorted(self.units.items()):
+            if pair not in expected:
+                couplings[pair] = couplings.get(pair, 0.0) + float(capacitance(count))
+        return Parameters(dac_p=capacitance(self.dac("p")), dac_n=capacitance(self.dac("n")),
+                          bank_p=capacitance(self.bank("p")), bank_n=capacitance(self.bank("n")),
+                          couplings=couplings, **values)
+
+
+def spice_number(text):
+    """A SPICE value such as 1.2e-14, 40f or 3.5pF."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"not a SPICE value: {text}")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale[match.group(2)]
 
 
 def read_array(netlist_text):
-    """Count the MIM units of every plate pair of cap_array and add up its wire loads."""
-    units, wires, inside = {}, {}, False
+    """MIM units and parasitic capacitors of cap_array, from its schematic or its flat extraction.
+
+    Ground is vss and any net tied to node 0 through less than one ohm (Magic's substrate). Every
+    other net must be a port of cap_array, so an extraction with inner nets is refused.
+    """
+    lines = []
     for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, units, capacitors, grounded, inside = None, {}, [], {"0", "gnd", GROUND}, False
+    for line in lines:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == "cap_array"
+            if inside:
+                ports = set(words[2:])
         elif keyword.startswith(".ends"):
             inside = False
-        elif inside and keyword.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in words:
+        elif not inside:
+            continue
+        elif keyword.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in words:
             if "w=2" not in words or "l=2" not in words:
                 raise ValueError(f"cap_array holds a MIM other than the 2 x 2 um unit: {line}")
-            units[(words[1], words[2])] = units.get((words[1], words[2]), 0) + 1
-        elif inside and keyword.startswith("c") and len(words) >= 4:
-            node = words[1] if words[2] == "vss" else words[2]
-            wires[node] = wires.get(node, 0.0) + float(words[3].lower().replace("f", "e-15")) * 1e15
-    if not units:
+            capacitors.append(("unit", words[1], words[2], 1))
+        elif keyword.startswith("c") and len(words) >= 4:
+            capacitors.append(("wire", words[1], words[2], spice_number(words[3]) * 1e15))
+        elif keyword.startswith("r") and len(words) >= 4 and spice_number(words[3]) < 1.0:
+            grounded |= {words[1], words[2]} if grounded & {words[1], words[2]} else set()
+    if not ports or not any(kind == "unit" for kind, *_ in capacitors):
         raise ValueError("no cap_array subcircuit with MIM units in the netlist")
 
-    def dac(side):
-        return np.array([units.get((f"dac{side}", f"b{side}{bit}"), 0) for bit in range(8, -1, -1)]
-                        + [units.get((f"dac{side}", f"b{side}d"), 0)])
-
-    def bank(side):
-        return np.array([[units.get((f"t{name}{side}{index}", "vss"), 0) for index in range(4)]
-                         for name in "ab"])
-
-    def bank_wire(side):
-        return np.array([[wires.get(f"t{name}{side}{index}", 0.0) for index in range(4)] for name in "ab"])
-
-    return Array(dac("p"), dac("n"), bank("p"), bank("n"), bank_wire("p"), bank_wire("n"),
-                 0.5 * (wires.get("dacp", 0.0) + wires.get("dacn", 0.0)))
-
-
-def shared_node(samples, bank, dac, parasitic_ff, vref):
-    """Node voltage once a bank holding `samples` is shared onto a DAC reset to VREF."""
-    charge = np.dot(bank, samples) + (dac.sum() + parasitic_ff) * vref
-    return charge / (bank.sum() + dac.sum() + parasitic_ff)
+    parasitics = {}
+    for kind, first, second, value in capacitors:
+        first, second = (GROUND if net in grounded else net for net in (first, second))
+        for net in (first, second):
+            if net != GROUND and net not in ports:
+                raise ValueError(f"cap_array net {net} is neither a port nor ground")
+        if kind == "unit":
+            units[(first, second)] = units.get((first, second), 0) + value
+        elif first != second:
+            pair = tuple(sorted((first, second), key=NETS.index))
+            parasitics[pair] = parasitics.get(pair, 0.0) + value
+    return Array(units, parasitics)
 
 
-def convert(parameters, positive, negative, bank=0, rng=None):
+def convert(parameters, positive, negative, bank=0, rng=None, nodes=None):
     """One conversion of four samples per side; returns (code, residue at the node in V)."""
     p = parameters
+    nodes = nodes or SharedNodes(p, bank)
     positive = np.asarray(positive, dtype=float)
     negative = np.asarray(negative, dtype=float)
     if rng is not None and p.input_noise_v > 0:
@@ -113,10 +213,7 @@ def convert(parameters, positive, negative, bank=0, rng=None):
         shift = rng.normal(0, p.input_noise_v) / 2
         positive = positive + shift
         negative = negative - shift
-    total_p = p.bank_p[bank].sum() + p.dac_p.sum() + p.node_parasitic_ff
-    total_n = p.bank_n[bank].sum() + p.dac_n.sum() + p.node_parasitic_ff
-    node_p = shared_node(positive, p.bank_p[bank], p.dac_p, p.node_parasitic_ff, p.vref)
-    node_n = shared_node(negative, p.bank_n[bank], p.dac_n, p.node_parasitic_ff, p.vref)
+    node_p, node_n = nodes.share(positive, negative)
 
     code = 0
     for step in range(10):
@@ -126,18 +223,19 @@ def convert(parameters, positive, negative, bank=0, rng=None):
         decision = difference > 0
         code = 2 * code + int(decision)
         if step < 9:
-            if decision:
-                node_p -= p.vref * p.dac_p[step] / total_p
-            else:
-                node_n -= p.vref * p.dac_n[step] / total_n
+            change_p, change_n = nodes.steps[0 if decision else 1][step]
+            node_p += change_p
+            node_n += change_n
     return code, node_p - node_n + p.comparator_offset_v
 
 
 def dc_transfer(parameters, inputs, common_mode=0.9, bank=0):
     """Code plus residue at DC differential inputs, noiseless, as the linearity bench reads it."""
     points = []
+    nodes = SharedNodes(parameters, bank)
     for value in inputs:
-        code, residue = convert(parameters, [common_mode + value / 2] * 4, [common_mode - value / 2] * 4, bank)
+        code, residue = convert(parameters, [common_mode + value / 2] * 4, [common_mode - value / 2] * 4,
+                                bank, nodes=nodes)
         points.append(code_with_residue(code, residue))
     return np.array(points)
 
@@ -146,10 +244,7 @@ def boxcar_response(parameters, frequency, amplitude, phase, common_mode=0.9, ba
     """Differential shared node voltage for a tone sampled four times, 250 ns apart."""
     times = np.arange(4) * 250e-9
     signal = amplitude / 2 * np.sin(2 * np.pi * frequency * times + phase)
-    node_p = shared_node(common_mode + signal, parameters.bank_p[bank], parameters.dac_p,
-                         parameters.node_parasitic_ff, parameters.vref)
-    node_n = shared_node(common_mode - signal, parameters.bank_n[bank], parameters.dac_n,
-                         parameters.node_parasitic_ff, parameters.vref)
+    node_p, node_n = SharedNodes(parameters, bank).share(common_mode + signal, common_mode - signal)
     return node_p - node_n
 
 
@@ -161,10 +256,12 @@ def sine_sndr(parameters, frequency=20e3, level_dbfs=-1.0, count=4096, seed=1):
     amplitude = 10 ** (level_dbfs / 20) * parameters.vref
     rng = np.random.default_rng(seed)
     codes = np.empty(count)
+    nodes = [SharedNodes(parameters, bank) for bank in (0, 1)]
     for index in range(count):
         times = index / rate + np.arange(4) * 250e-9
         value = amplitude * np.sin(2 * np.pi * tone * times)
-        codes[index], _ = convert(parameters, 0.9 + value / 2, 0.9 - value / 2, index % 2, rng)
+        codes[index], _ = convert(parameters, 0.9 + value / 2, 0.9 - value / 2, index % 2, rng,
+                                  nodes[index % 2])
     return sndr_db(codes, rate, tone), tone
 
 
