@@ -7,9 +7,10 @@ from pathlib import Path
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 
 # A bank capacitor's top-plate strap and the junctions of its three switches hold sampled charge
-# too, so 128 units gave 4.4% too much gain. 122 units bring the sampled capacitance of a bank
-# side back to the DAC's 512 units. layout/cap_array.tcl draws the same count.
-BANK_UNITS = 122
+# too, and the DAC node's own load cancels out of the code. On the extracted array 119 units bring
+# the sampled capacitance of a bank side to that of the DAC's 512 units at tt (the sharing bench
+# prints the balance). layout/cap_array.tcl draws the same count.
+BANK_UNITS = 119
 DAC_BITS = range(8, -1, -1)
 
 

@@ -1,6 +1,6 @@
 # cap_array layout: both sampling banks and the DAC, common centroid in a ring of dummies
 
-set bank_units 122
+set bank_units 119
 set columns 64
 set pitch_x 3.6
 set pitch_y 5.0
@@ -91,13 +91,16 @@ foreach side {1 -1} side_name {p n} orient {270 90} unit_corner {-1.93 -0.47} {
         if {$row < $ring_row} {
             set slot [expr {$row < 8 ? $row : ($row >= 16 ? 23 - $row : -1)}]
             if {$slot >= 0} {
-                # Rows nearer the centre keep the odd dummy on the left, outer rows on the
-                # right, so both rows of a capacitor together are centred.
+                # Spare columns become dummies. An odd one goes left in one row of a capacitor
+                # and right in the other, mirrored between the banks, so that every capacitor's
+                # straps cross the same number of dummies on their way out.
                 set kind bank
                 set name [lindex $bank_rows $slot]
-                set count [expr {$row < 12 ? $bank_units / 2 : ($bank_units + 1) / 2}]
+                set inner [expr {$row < 12}]
+                set count [expr {$inner ? $bank_units / 2 : ($bank_units + 1) / 2}]
                 set spare [expr {$columns - $count}]
-                set first [expr {1 + ($row < 12 ? $spare / 2 : ($spare + 1) / 2)}]
+                set left [expr {$inner == ([string index $name 0] eq "a") ? $spare / 2 : ($spare + 1) / 2}]
+                set first [expr {1 + $left}]
                 set end [expr {$first + $count - 1}]
             } else {
                 set kind dac

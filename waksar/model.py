@@ -10,7 +10,7 @@ from .measure import code_with_residue, sndr_db
 from .ngspice import SimulationError, run
 
 UNIT_FF = 9.25
-BANK_UNITS = 122
+BANK_UNITS = 119
 DAC_UNITS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
 
 # The kit's MIM matching: sigma of C is 0.47% um over the square root of the drawn area plus
@@ -284,3 +284,66 @@ echo "unit_ff = $&unit"
     if not 1.0 < figures.get("unit_ff", 0.0) < 100.0:
         raise SimulationError(f"{deck}: no plausible unit capacitance")
     return figures["unit_ff"]
+
+
+MATRIX_FREQUENCY = 1e6
+
+
+def array_ports(netlist):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "cap_array":
+            return words[2:]
+    raise SimulationError(f"{netlist}: no cap_array subcircuit")
+
+
+def capacitance_matrix(folder, header, netlist):
+    """Capacitance in fF between every pair of signal ports, and from each to vss, at this sample.
+
+    Each port in turn is driven with 1 V of AC while the others sit at AC ground, and every
+    source's current gives one row of the matrix.
+    """
+    nets = array_ports(netlist)
+    names = [name for name in nets if name != GROUND]
+    sources = "\n".join(f"V{name} {name} 0 dc 0 ac 0" for name in names)
+    runs = []
+    for drive in names:
+        runs.append(f"alter V{drive} acmag = 1\nac lin 1 {MATRIX_FREQUENCY:g} {MATRIX_FREQUENCY:g}")
+        for name in names:
+            runs.append(f"let c = imag(i(V{name})) / (2 * pi * {MATRIX_FREQUENCY:g}) * 1e15\n"
+                        f"echo \"c_{drive}.{name} = $&c\"")
+        runs.append(f"alter V{drive} acmag = 0")
+    deck = Path(folder) / "array.sp"
+    deck.write_text(f"""* cap_array capacitance matrix at this corner and sample
+.include {header}
+.include {netlist}
+Xarray {" ".join("0" if net == GROUND else net for net in nets)} cap_array
+{sources}
+.control
+set num_threads=1
+{chr(10).join(runs)}
+.endc
+.end
+""")
+    figures = run(deck)
+    matrix = np.zeros((len(names), len(names)))
+    for row, drive in enumerate(names):
+        for column, name in enumerate(names):
+            key = f"c_{drive}.{name}"
+            if key not in figures:
+                raise SimulationError(f"{deck}: no current for {key}")
+            matrix[row, column] = figures[key]
+    if not np.allclose(matrix, matrix.T, rtol=1e-3, atol=1e-3):
+        raise SimulationError(f"{deck}: capacitance matrix is not symmetric")
+    return names, matrix
+
+
+def array_capacitances(folder, header, netlist):
+    """Every capacitance of cap_array as Parameters.couplings takes it: pairs of nets and each net to vss."""
+    names, matrix = capacitance_matrix(folder, header, netlist)
+    pairs = {}
+    for row, first in enumerate(names):
+        pairs[(first, GROUND)] = -matrix[row].sum()
+        for column in range(row + 1, len(names)):
+            pairs[(first, names[column])] = matrix[row, column]
+    return pairs
