@@ -46,9 +46,18 @@ def test_netlist_without_the_array_fails():
         model.read_array(".subckt other a b\n.ends\n")
 
 
-def test_inner_net_of_an_extraction_fails():
+def test_floating_metal_is_folded_into_the_ports_it_couples():
+    floating = SMALL_ARRAY.replace("Cw2 tap0 dacp 1.5e-15", "Cw2 tap0 plate_7 2f\nCw4 plate_7 vss 2f\n"
+                                   "X4 plate_7 plate_7 sky130_fd_pr__cap_mim_m3_1 l=2 w=2")
+    array = model.read_array(floating)
+    assert array.parasitics[("vss", "tap0")] == pytest.approx(41.0)
+    assert ("dacp", "tap0") not in array.parasitics
+    assert array.bank("p")[0].tolist() == [2, 0, 0, 0]
+
+
+def test_resistive_extraction_fails():
     with pytest.raises(ValueError):
-        model.read_array(SMALL_ARRAY.replace("Cw2 tap0 dacp", "Cw2 tap0 tap0__1"))
+        model.read_array(SMALL_ARRAY.replace("Cw2 tap0 dacp 1.5e-15", "R0 tap0 tap0_1 12.5"))
 
 
 def test_ideal_converter_has_the_ideal_transfer():

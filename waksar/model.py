@@ -153,8 +153,9 @@ def spice_number(text):
 def read_array(netlist_text):
     """MIM units and parasitic capacitors of cap_array, from its schematic or its flat extraction.
 
-    Ground is vss and any net tied to node 0 through less than one ohm (Magic's substrate). Every
-    other net must be a port of cap_array, so an extraction with inner nets is refused.
+    Ground is vss and any net tied to node 0 through less than one ohm (Magic's substrate). A net
+    that is neither a port nor ground is a floating piece of metal, such as a dummy's plate, and
+    is folded into the capacitance between the ports that it couples.
     """
     lines = []
     for line in netlist_text.splitlines():
@@ -163,7 +164,7 @@ def read_array(netlist_text):
         else:
             lines.append(line)
 
-    ports, units, capacitors, grounded, inside = None, {}, [], {"0", "gnd", GROUND}, False
+    ports, units, wires, grounded, inside = None, [], [], {"0", "gnd", GROUND}, False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -180,26 +181,56 @@ def read_array(netlist_text):
         elif keyword.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in words:
             if "w=2" not in words or "l=2" not in words:
                 raise ValueError(f"cap_array holds a MIM other than the 2 x 2 um unit: {line}")
-            capacitors.append(("unit", words[1], words[2], 1))
+            units.append((words[1], words[2]))
         elif keyword.startswith("c") and len(words) >= 4:
-            capacitors.append(("wire", words[1], words[2], spice_number(words[3]) * 1e15))
-        elif keyword.startswith("r") and len(words) >= 4 and spice_number(words[3]) < 1.0:
-            grounded |= {words[1], words[2]} if grounded & {words[1], words[2]} else set()
-    if not ports or not any(kind == "unit" for kind, *_ in capacitors):
+            wires.append((words[1], words[2], spice_number(words[3]) * 1e15))
+        elif keyword.startswith("r") and len(words) >= 4:
+            value = spice_number(words[3])
+            if value < 1.0 and grounded & {words[1], words[2]}:
+                grounded |= {words[1], words[2]}
+            elif value < 1e12:
+                raise ValueError(f"cap_array extraction has resistance, which this reader cannot fold: {line}")
+    if not ports or not units:
         raise ValueError("no cap_array subcircuit with MIM units in the netlist")
 
+    def net(name):
+        return GROUND if name in grounded else name
+
+    counts = {}
+    for top, bottom in units:
+        top, bottom = net(top), net(bottom)
+        if top == bottom:
+            continue
+        for name in (top, bottom):
+            if name != GROUND and name not in ports:
+                raise ValueError(f"a MIM unit of cap_array ends on the inner net {name}")
+        counts[(top, bottom)] = counts.get((top, bottom), 0) + 1
+
+    # Maxwell matrix over every net but ground, then the inner nets folded away
+    names = sorted({net(name) for first, second, _ in wires for name in (first, second)} - {GROUND},
+                   key=lambda name: (name not in ports, name))
+    index = {name: position for position, name in enumerate(names)}
+    maxwell = np.zeros((len(names), len(names)))
+    for first, second, value in wires:
+        first, second = net(first), net(second)
+        for name, other in ((first, second), (second, first)):
+            if name != GROUND:
+                maxwell[index[name], index[name]] += value
+                if other != GROUND:
+                    maxwell[index[name], index[other]] -= value
+    kept = sum(name in ports for name in names)
+    if kept < len(names):
+        inner = maxwell[kept:, kept:]
+        maxwell = maxwell[:kept, :kept] - maxwell[:kept, kept:] @ np.linalg.solve(inner, maxwell[kept:, :kept])
+
     parasitics = {}
-    for kind, first, second, value in capacitors:
-        first, second = (GROUND if net in grounded else net for net in (first, second))
-        for net in (first, second):
-            if net != GROUND and net not in ports:
-                raise ValueError(f"cap_array net {net} is neither a port nor ground")
-        if kind == "unit":
-            units[(first, second)] = units.get((first, second), 0) + value
-        elif first != second:
-            pair = tuple(sorted((first, second), key=NETS.index))
-            parasitics[pair] = parasitics.get(pair, 0.0) + value
-    return Array(units, parasitics)
+    for row in range(kept):
+        pairs = [((names[row], GROUND), maxwell[row].sum())]
+        pairs += [((names[row], names[column]), -maxwell[row, column]) for column in range(row + 1, kept)]
+        for pair, value in pairs:
+            if abs(value) > 1e-9:
+                parasitics[tuple(sorted(pair, key=NETS.index))] = value
+    return Array(counts, parasitics)
 
 
 def convert(parameters, positive, negative, bank=0, rng=None, nodes=None):
