@@ -90,3 +90,36 @@ Linearity deck lost its sequencer
 Calibration bench read no trim code
    A `>` inside a `let` of the control section is taken as output redirection, so the trim code
    came out as zero. The comparison is now written with `gt`.
+
+Flipped array units landed off their rows
+   Magic's getcell puts the lower left corner of a cell's fixed box at the cursor, and the MIM
+   generator's fixed box leaves out the unit's bottom-plate contact. Turned over for the N side,
+   every unit sat 1.46 um low, its strap landed on the bottom-plate stubs and LVS found the N
+   bottom plates shorted together. The script now places each orientation with its own corner.
+
+Top plates of neighbouring rows coupled
+   In trial extractions a row's top-plate strap coupled 0.13 fF a unit into the bottom-plate
+   stubs of the row below it, so the top DAC row of each side would have lost that share of its
+   weight, and a bank strap beside a DAC row coupled into the DAC node. A vss shield in metal4
+   now runs between every pair of rows. The bank top plates now couple 0.13 fF at most into a
+   DAC node, and the two A0 rows that meet at the centre line couple 2.2 fF.
+
+MIM contacts split under the strap vias
+   Magic's rules reported 290 MIM contacts narrower than 0.32 um, all under the via4 that takes
+   a strap up to its metal5 exit. Magic splits a MIM contact where another via lands on it, so
+   the exit vias now sit on the strap between two units.
+
+Via2 enclosure at the ends of the bottom-plate wires
+   A via2 at the very end of a metal2 wire had less than 0.085 um of metal2 on two adjacent
+   sides (KLayout via2.5, Magic via2.4a). Every wire now runs 0.1 um past its end vias.
+
+Bank gain 2.2% high on the extracted array
+   The sharing bench read a full-scale gain 2.2% high at tt with 122 units. The extraction gives
+   each bank capacitor about 73 fF of strap and lines beyond its units' own share, and its three
+   switches add 11.6 fF, against the 52 fF estimated before layout. Each bank capacitor is now
+   119 units, which leaves -0.18% at tt, -1.26% at slow_cold and +1.22% at fast_hot.
+
+Short-MSB fault stopped the model
+   The planted 248-unit MSB leaves eight units as dummies with floating plates, and the model's
+   netlist reader refused their nets, so the fault run crashed instead of failing its row. The
+   reader now folds floating metal into the capacitance between the ports that it couples.
