@@ -14,10 +14,9 @@ set dac_rows {8 7 8 6 s 8 7 8}
 set shared_row {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 4 4 4 4 4 4 4 4 3 3 3 3 2 2 1 0
                 d 1 2 2 3 3 3 3 4 4 4 4 4 4 4 4 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
 
-# unit geometry, stub up: m3 plate, MIM, top contact, bottom-plate stub
+# unit geometry with its bottom-plate stub up: metal3 plate, top contact, shield, metal5 exit
 set plate_y {-1.93 1.93}
 set top_y {-1.535 0.075}
-set stub_y {1.43 1.91}
 set shield_y {2.385 2.985}
 set exit_y {-1.53 0.07}
 set via_y -0.73
@@ -167,7 +166,8 @@ foreach side {1 -1} side_name {p n} orient {270 90} unit_corner {-1.93 -0.47} {
             if {[dict exists $bus_x $bit]} {
                 set x_bus [dict get $bus_x $bit]
                 via via2 $x_bus $wire_y 0.28
-                rect m2 [expr {$x_bus - 0.24}] [expr {$wire_y - 0.14}] [expr {$wire_x + 0.24}] [expr {$wire_y + 0.14}]
+                rect m2 [expr {$x_bus - 0.24}] [expr {$wire_y - 0.14}] \
+                    [expr {$wire_x + 0.24}] [expr {$wire_y + 0.14}]
                 lappend bus_rows($bit) $wire_y
             } else {
                 rect m2 $wire_end [expr {$wire_y - 0.14}] [expr {$wire_x + 0.24}] [expr {$wire_y + 0.14}]
@@ -204,7 +204,8 @@ foreach side {1 -1} side_name {p n} orient {270 90} unit_corner {-1.93 -0.47} {
     # DAC bottom-plate buses and line
     foreach {bit x_bus} $bus_x {
         set ends [lsort -real $bus_rows($bit)]
-        rect m3 [expr {$x_bus - 0.4}] [expr {[lindex $ends 0] - 0.4}] [expr {$x_bus + 0.4}] [expr {[lindex $ends end] + 0.4}]
+        rect m3 [expr {$x_bus - 0.4}] [expr {[lindex $ends 0] - 0.4}] \
+            [expr {$x_bus + 0.4}] [expr {[lindex $ends end] + 0.4}]
         pin b${side_name}$bit metal3 $x_bus [lindex $ends 0]
         unset bus_rows($bit)
     }
@@ -232,9 +233,9 @@ foreach x [list 0 $right] {
     rect m3 [expr {$x - 1.2}] [expr {$bottom_y - 1.93}] [expr {$x + 1.2}] [expr {$top_y_ring + 1.93}]
 }
 foreach x $shields {
-    foreach x_shield [list $x [expr {$right - $x}]] {
-        rect m4 $x_shield [expr {$bottom_y - 2.985}] [expr {$x_shield + ($x_shield < 0 ? -$shield_width : $shield_width)}] [expr {$top_y_ring + 2.985}]
-    }
+    rect m4 $x [expr {$bottom_y - 2.985}] [expr {$x - $shield_width}] [expr {$top_y_ring + 2.985}]
+    rect m4 [expr {$right - $x}] [expr {$bottom_y - 2.985}] [expr {$right - $x + $shield_width}] \
+        [expr {$top_y_ring + 2.985}]
 }
 rect m4 -1.14 -0.3 [expr {$right + 1.14}] 0.3
 foreach x [list 0 $right] {
@@ -242,8 +243,6 @@ foreach x [list 0 $right] {
 }
 pin vss metal3 0 $bottom_y
 
-# every cell rewritten from this script
 file mkdir [file dirname $output]
-select top cell
 gds write $output
 quit -noprompt
