@@ -6,7 +6,7 @@ CONFIG := signoff/waksar.toml
 # benches and their scripts import the project's own package from the tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all test convert signoff layout clean
+.PHONY: all test convert signoff layout crossed clean
 
 all: rtl
 
@@ -34,3 +34,7 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# crossings of the supply and temperature range, outside CI; figures in build/signoff/waksar_crossed
+crossed: rtl layout
+	signoff run crossed/waksar_crossed.toml --only spec -j 8
