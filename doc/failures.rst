@@ -90,3 +90,20 @@ Linearity deck lost its sequencer
 Calibration bench read no trim code
    A `>` inside a `let` of the control section is taken as output redirection, so the trim code
    came out as zero. The comparison is now written with `gt`.
+
+Bank B left unparked through the search
+   Bank B had its calibration switches tied off, so through the 3.4 us search it held whatever
+   it sampled before EN fell, and it sampled the live input in the last calibration frame while
+   bank A's final votes ran. Through the leaky share switches that moved the search node. Bank B
+   now sits on VCM from the first calibration frame to the end of the search, and because the
+   last vote falls at cycle 142, inside frame 4, it samples in a sixth frame. Calibration takes
+   6 us, and READY and the first code come 1 us later than before.
+
+Sequencer could stay in a mode it never enters
+   The two-bit mode had a fourth code with no way out, and READY followed the next mode whether
+   or not a search had run. Every unused code, a calibration frame beyond the last and a search
+   flag that disagrees with the calibration count now send the sequencer to idle, which clears
+   what reset clears and starts a new calibration. READY comes from a flag that only the last
+   step of a search sets. The search position is decoded from the calibration count, so no
+   search register can disagree with it, and the mode register keeps its encoding through
+   synthesis, where a recoded state machine would lose the unused code.

@@ -1,8 +1,10 @@
 // The sequencer runs the converter in frames of 32 clock cycles. Two sampling banks
 // take turns, so each frame converts the bank that sampled in the frame before while
-// the other bank tracks the input in four windows 8 cycles apart. A rise of EN starts
-// the offset calibration (bank A held at VCM, shared onto the DAC, then a majority-vote
-// search over the six trim bits) and conversions follow, with READY high.
+// the other bank tracks the input in four windows 8 cycles apart. A rise of EN starts a
+// six-frame offset calibration, in which bank A sits at VCM and then on the DAC for a
+// majority-vote search over the six trim bits while bank B stays parked on VCM until the
+// last vote, and conversions follow with READY high. Any state that reset cannot lead to
+// sends the sequencer back to idle and a new calibration.
 
 module waksar_sequencer (
     input  logic       clk,
@@ -25,7 +27,7 @@ module waksar_sequencer (
     output logic       ready
 );
 
-    localparam int CALIBRATION_FRAMES = 5;
+    localparam int CALIBRATION_FRAMES = 6;
     localparam int SEARCH_START = 2;
     localparam int SETTLE_CYCLES = 2;
     localparam int VOTES = 16;
@@ -33,14 +35,21 @@ module waksar_sequencer (
     localparam int SHARE_LAST = 22;
     localparam int RESET_FIRST = 24;
 
+    // Calibration schedule in cycles from its start
+    // The search ends at cycle 142, in frame 4, so bank B samples in frame 5, whose first
+    // window opens at cycle 161.
+    localparam int LAST_FRAME = CALIBRATION_FRAMES - 1;
+    localparam int STEP_CYCLES = SETTLE_CYCLES + VOTES;
+    localparam int SEARCH_FIRST = 32 + SEARCH_START;
+    localparam int SEARCH_END = SEARCH_FIRST + 6 * STEP_CYCLES;
+    localparam int SHARE_A_LAST = 32 * (LAST_FRAME - 1) + SHARE_LAST;
+
     localparam logic BANK_A = 1'b0;
     localparam logic BANK_B = 1'b1;
 
-    typedef enum logic [1:0] {
-        IDLE,
-        CALIBRATE,
-        CONVERT
-    } mode_t;
+    localparam logic [1:0] IDLE = 2'd0;
+    localparam logic [1:0] CALIBRATE = 2'd1;
+    localparam logic [1:0] CONVERT = 2'd2;
 
     // EN synchroniser
     // EN clears every register at once, so the switches go idle without waiting for a
@@ -55,10 +64,26 @@ module waksar_sequencer (
     assign enabled = enable_sync[1];
 
     // Frame state
-    mode_t      mode, mode_next;
+    // The mode keeps its binary code through synthesis. A recoded state machine would
+    // drop the unused code, and with it the way back to idle.
+    (* fsm_encoding = "none" *) logic [1:0] mode;
+    logic [1:0] mode_next;
     logic [4:0] cycle, cycle_next;
     logic [2:0] frame, frame_next;
+    logic [7:0] count, count_next;
     logic       bank, bank_next;
+    logic       searched, searched_next;
+    logic       lost;
+
+    assign count = {frame, cycle};
+    assign count_next = {frame_next, cycle_next};
+
+    // States that reset never leads to
+    // The search flag is set exactly from cycle SEARCH_END of calibration on.
+    assign lost = (mode != IDLE && mode != CALIBRATE && mode != CONVERT)
+               || (mode == CALIBRATE && (frame > 3'(LAST_FRAME)
+                                         || searched != (count >= 8'(SEARCH_END))))
+               || (mode == CONVERT && !searched);
 
     always_comb begin
         mode_next = mode;
@@ -66,14 +91,16 @@ module waksar_sequencer (
         frame_next = frame;
         bank_next = bank;
 
-        if (mode == IDLE) begin
+        if (lost) begin
+            mode_next = IDLE;
+        end else if (mode == IDLE) begin
             mode_next = CALIBRATE;
             cycle_next = '0;
             frame_next = '0;
         end else if (cycle == 5'd31) begin
             bank_next = ~bank;
             if (mode == CALIBRATE) begin
-                if (frame == 3'(CALIBRATION_FRAMES - 1)) begin
+                if (frame == 3'(LAST_FRAME)) begin
                     mode_next = CONVERT;
                     bank_next = BANK_B;
                 end else begin
@@ -84,16 +111,17 @@ module waksar_sequencer (
     end
 
     // Bank roles in the coming cycle
-    logic       calibrate_next, convert_next, reset_phase_next;
+    logic       idle_next, calibrate_next, convert_next, reset_phase_next;
     logic       sampling_a_next, sampling_b_next;
     logic [3:0] window_next;
 
+    assign idle_next = mode_next == IDLE;
     assign calibrate_next = mode_next == CALIBRATE;
     assign convert_next = mode_next == CONVERT;
     assign reset_phase_next = cycle_next >= 5'(RESET_FIRST);
     assign sampling_a_next = convert_next && bank_next == BANK_B;
     assign sampling_b_next = (convert_next && bank_next == BANK_A)
-                          || (calibrate_next && frame_next == 3'(CALIBRATION_FRAMES - 1));
+                          || (calibrate_next && frame_next == 3'(LAST_FRAME));
 
     for (genvar k = 0; k < 4; k++)
         assign window_next[k] = cycle_next[4:3] == 2'(k) && cycle_next[2:0] != 3'd0;
@@ -103,13 +131,36 @@ module waksar_sequencer (
 
     assign decision_cycle_next = !cycle_next[0] && cycle_next >= 5'd2 && cycle_next <= 5'd20;
 
+    // Search position
+    // The trim bit under test and the cycle within its step follow from the calibration
+    // count alone, so no search register can disagree with the frame count.
+    function automatic logic [5:0] step_bit(logic [7:0] at);
+        step_bit = '0;
+        for (int s = 0; s < 6; s++)
+            if (at >= 8'(SEARCH_FIRST + STEP_CYCLES * s) && at < 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1)))
+                step_bit = 6'b100000 >> s;
+    endfunction
+
+    function automatic logic [4:0] step_cycle(logic [7:0] at);
+        step_cycle = '0;
+        for (int s = 0; s < 6; s++)
+            if (at >= 8'(SEARCH_FIRST + STEP_CYCLES * s) && at < 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1)))
+                step_cycle = 5'(at - 8'(SEARCH_FIRST + STEP_CYCLES * s));
+    endfunction
+
+    logic [5:0] test_bit;
+    logic       step_end, voting_next;
+
+    assign test_bit = mode == CALIBRATE ? step_bit(count) : 6'b000000;
+    assign step_end = |test_bit && step_cycle(count) == 5'(STEP_CYCLES - 1);
+    assign voting_next = calibrate_next && |step_bit(count_next)
+                      && step_cycle(count_next) >= 5'(SETTLE_CYCLES);
+
     // Trim search and SAR decisions
     logic       strobed, strobed_next;
     logic       decision;
-    logic [5:0] trim_next, test_bit, test_bit_next;
-    logic [4:0] step_cycle, step_cycle_next;
+    logic [5:0] trim_next;
     logic [4:0] zeros, zeros_total, zeros_next;
-    logic       half_next;
     logic [8:0] dp_next, dn_next;
     logic [9:0] dout_next;
 
@@ -117,29 +168,24 @@ module waksar_sequencer (
 
     always_comb begin
         trim_next = trim;
-        test_bit_next = test_bit;
-        step_cycle_next = '0;
         zeros_next = '0;
-        half_next = half;
+        searched_next = searched;
 
-        if (mode == IDLE) half_next = 1'b1;
-
-        if (mode == CALIBRATE && frame == 3'd1 && cycle == 5'(SEARCH_START - 1)) begin
-            test_bit_next = 6'b100000;
+        if (idle_next) begin
+            trim_next = '0;
+            searched_next = 1'b0;
+        end else if (mode == CALIBRATE && count == 8'(SEARCH_FIRST - 1)) begin
             trim_next = 6'b100000;
-        end else if (|test_bit && step_cycle == 5'(SETTLE_CYCLES + VOTES - 1)) begin
+        end else if (step_end) begin
             // Keep the bit while the comparator still reads below zero
             if (zeros_total < 5'(MAJORITY)) trim_next = trim & ~test_bit;
             trim_next = trim_next | (test_bit >> 1);
-            test_bit_next = test_bit >> 1;
-            if (test_bit == 6'b000001) half_next = 1'b0;
+            if (test_bit == 6'b000001) searched_next = 1'b1;
         end else if (|test_bit) begin
-            step_cycle_next = step_cycle + 5'd1;
             zeros_next = zeros_total;
         end
 
-        strobed_next = (|test_bit_next && step_cycle_next >= 5'(SETTLE_CYCLES))
-                    || (convert_next && decision_cycle_next);
+        strobed_next = voting_next || (convert_next && decision_cycle_next);
 
         dp_next = dp;
         dn_next = dn;
@@ -154,8 +200,8 @@ module waksar_sequencer (
                 end
         end
 
-        dout_next = dout;
-        if (mode == CONVERT && cycle_next == 5'(SHARE_LAST)) dout_next = {dp, decision};
+        dout_next = idle_next ? 10'd0 : dout;
+        if (convert_next && cycle_next == 5'(SHARE_LAST)) dout_next = {dp, decision};
     end
 
     // Rising-edge registers
@@ -167,16 +213,16 @@ module waksar_sequencer (
             cycle <= '0;
             frame <= '0;
             bank <= BANK_A;
+            searched <= 1'b0;
             sample_a <= '0;
             sample_b <= '0;
             cal_a <= 1'b0;
+            cal_b <= 1'b0;
             rst <= 1'b1;
             dp <= '0;
             dn <= '0;
             strobed <= 1'b0;
             strobe_rise <= 1'b0;
-            test_bit <= '0;
-            step_cycle <= '0;
             zeros <= '0;
             trim <= '0;
             half <= 1'b0;
@@ -188,24 +234,25 @@ module waksar_sequencer (
             cycle <= cycle_next;
             frame <= frame_next;
             bank <= bank_next;
+            searched <= searched_next;
             sample_a <= sampling_a_next ? window_next : 4'b0000;
             sample_b <= sampling_b_next ? window_next : 4'b0000;
             cal_a <= calibrate_next && frame_next == 3'd0;
-            rst <= (calibrate_next && (frame_next == 3'd0
-                    || (frame_next == 3'(CALIBRATION_FRAMES - 1) && reset_phase_next)))
+            cal_b <= calibrate_next && frame_next != 3'(LAST_FRAME);
+            rst <= idle_next
+                || (calibrate_next && (frame_next == 3'd0 || frame_next == 3'(LAST_FRAME)
+                    || (frame_next == 3'(LAST_FRAME - 1) && reset_phase_next)))
                 || (convert_next && reset_phase_next);
             dp <= dp_next;
             dn <= dn_next;
             strobed <= strobed_next;
             strobe_rise <= strobe_rise ^ strobed_next;
-            test_bit <= test_bit_next;
-            step_cycle <= step_cycle_next;
             zeros <= zeros_next;
             trim <= trim_next;
-            half <= half_next;
+            half <= calibrate_next && !searched_next;
             dout <= dout_next;
-            dvalid <= mode == CONVERT && cycle_next == 5'(SHARE_LAST);
-            ready <= convert_next;
+            dvalid <= convert_next && cycle_next == 5'(SHARE_LAST);
+            ready <= convert_next && searched_next;
         end
 
     // Falling-edge registers
@@ -221,8 +268,7 @@ module waksar_sequencer (
             strobe_fall <= 1'b0;
             decision <= 1'b0;
         end else begin
-            share_a <= (mode == CALIBRATE && frame != 3'd0
-                        && !(frame == 3'(CALIBRATION_FRAMES - 1) && cycle > 5'(SHARE_LAST)))
+            share_a <= (mode == CALIBRATE && count >= 8'd32 && count <= 8'(SHARE_A_LAST))
                     || (mode == CONVERT && bank == BANK_A && cycle <= 5'(SHARE_LAST));
             share_b <= mode == CONVERT && bank == BANK_B && cycle <= 5'(SHARE_LAST);
             strobe_fall <= strobe_rise;
@@ -230,8 +276,5 @@ module waksar_sequencer (
         end
 
     assign strobe = strobe_rise ^ strobe_fall;
-
-    // Bank B is never parked on VCM, because calibration uses bank A alone
-    assign cal_b = 1'b0;
 
 endmodule

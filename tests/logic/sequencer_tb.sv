@@ -12,7 +12,10 @@ module sequencer_tb;
     localparam int STEP_CYCLES = 18;
     localparam int VOTES = 16;
     localparam int MAJORITY = 9;
-    localparam int CALIBRATION_CYCLES = 160;
+    localparam int CALIBRATION_CYCLES = 192;
+    localparam int FIRST_SAMPLE_FRAME = 5;
+    localparam real FULL_SCALE_V = VREF;
+    localparam real IDLE_LEAK = 0.01;
     localparam int REPORT_LIMIT = 40;
 
     // Device under test
@@ -56,6 +59,7 @@ module sequencer_tb;
     int cycle_index = -1000;
 
     always @(posedge en) edges_since_enable = 0;
+    always @(negedge en) cycle_index = -1000;
 
     always @(posedge clk) begin
         if (en) edges_since_enable++;
@@ -102,11 +106,6 @@ module sequencer_tb;
 
     initial dec = 1'b0;
 
-    always @(negedge en) begin
-        calibration_strobes = 0;
-        conversion_strobes = 0;
-    end
-
     always @(posedge strobe) begin
         real total;
         logic decision;
@@ -114,6 +113,10 @@ module sequencer_tb;
 
         total = node_mv() + offset_mv + TRIM_STEP_MV * (trim - 31.5);
         if (half) total -= TRIM_STEP_MV / 2.0;
+
+        // The bank off the DAC leaks onto the node through its off share switches. We add
+        // it during the search alone, where a bank left off VCM moves the trim.
+        if (half) total += IDLE_LEAK * bank_mean_v(share_a ? 1 : 0) * 1000.0;
         if (noise_mv > 0.0) total += $dist_normal(noise_seed, 0, int'(noise_mv * 1000.0)) / 1000.0;
         decision = total > 0.0;
 
@@ -186,10 +189,12 @@ module sequencer_tb;
 
         if (a < CALIBRATION_CYCLES) begin
             e.cal_a = frame == 0;
-            e.rst = frame == 0 || (frame == 4 && c >= 24);
+            e.cal_b = frame < FIRST_SAMPLE_FRAME;
+            e.rst = frame == 0 || frame == FIRST_SAMPLE_FRAME || (frame == FIRST_SAMPLE_FRAME - 1 && c >= 24);
             e.share_a = a > 32 || (a == 32 && phase == 1);
-            if (frame == 4 && (c > 23 || (c == 23 && phase == 1))) e.share_a = 1'b0;
-            if (frame == 4) e.sample_b = window;
+            if (frame == FIRST_SAMPLE_FRAME || (frame == FIRST_SAMPLE_FRAME - 1 && (c > 23 || (c == 23 && phase == 1))))
+                e.share_a = 1'b0;
+            if (frame == FIRST_SAMPLE_FRAME) e.sample_b = window;
             e.half = a < last_search;
             e.trim = expected_trim(a);
             for (int s = 0; s < 6; s++) begin
@@ -198,7 +203,7 @@ module sequencer_tb;
             end
         end else begin
             frame_start = a - c;
-            converting_b = ((frame - 5) % 2) == 0;
+            converting_b = ((frame - FIRST_SAMPLE_FRAME - 1) % 2) == 0;
             sharing = (c == 0 && phase == 1) || (c >= 1 && c <= 22) || (c == 23 && phase == 0);
             e.ready = 1'b1;
             e.trim = expected_trim(a);
@@ -217,7 +222,7 @@ module sequencer_tb;
             e.dn = dn_e;
             e.dvalid = c == 22;
             if (c >= 22) e.dout = expected_code(frame_start);
-            else if (frame > 5) e.dout = expected_code(frame_start - 32);
+            else if (frame > FIRST_SAMPLE_FRAME + 1) e.dout = expected_code(frame_start - 32);
         end
         return e;
     endfunction
@@ -227,9 +232,24 @@ module sequencer_tb;
                 trim, half, dout, dvalid, ready};
     endfunction
 
+    // The share switches follow a forced state at the next falling edge, so the rising-edge
+    // check right after one takes them as they are.
+    bit share_lag = 1'b0;
+
     task automatic compare(int a, int phase);
         outputs_t e = expected(a, phase);
         outputs_t got = actual();
+        if (phase == 0 && share_lag) begin
+            e.share_a = got.share_a;
+            e.share_b = got.share_b;
+            share_lag = 1'b0;
+        end
+
+        // A bank on VCM is never on the input or the DAC, and the search runs with bank B parked
+        if (cal_a && (|sample_a || share_a)) fail($sformatf("cycle %0d: bank A on VCM and switched elsewhere", a));
+        if (cal_b && (|sample_b || share_b)) fail($sformatf("cycle %0d: bank B on VCM and switched elsewhere", a));
+        if (strobe && half && (!cal_b || |sample_b)) fail($sformatf("cycle %0d: search vote with bank B not parked", a));
+
         if (got !== e)
             fail($sformatf("cycle %0d phase %0d: outputs %h, expected %h (sample %b %b share %b%b cal %b%b rst %b dp %b dn %b strobe %b trim %b half %b dout %0d dvalid %b ready %b)",
                            a, phase, got, e, e.sample_a, e.sample_b, e.share_a, e.share_b,
@@ -282,12 +302,36 @@ module sequencer_tb;
     int       valid_codes = 0;
     logic [9:0] valid_code [0:MAX_FRAMES - 1];
 
-    always @(negedge en) begin
+    // What a new calibration forgets, after EN falls or after a forced state
+    int ready_rise_index = -1;
+
+    task automatic forget_history();
         sampled_since_enable[0] = '0;
         sampled_since_enable[1] = '0;
         fresh[0] = 1'b0;
         fresh[1] = 1'b0;
         valid_codes = 0;
+        calibration_strobes = 0;
+        conversion_strobes = 0;
+        ready_rise_index = -1;
+        for (int a = 0; a < MAX_CYCLES; a++) decision_at[a] = 1'bx;
+        for (int n = 0; n < MAX_FRAMES; n++) valid_code[n] = 'x;
+    endtask
+
+    always @(negedge en) forget_history();
+
+    // READY only after the six steps of a search, and bank B samples only after the last vote
+    always @(posedge ready) begin
+        ready_rise_index = cycle_index;
+        if (calibration_strobes != 6 * VOTES)
+            fail($sformatf("READY rose after %0d of %0d search votes", calibration_strobes, 6 * VOTES));
+    end
+
+    for (genvar k = 0; k < 4; k++) begin : parking
+        always @(posedge sample_b[k])
+            if (en && !ready && calibration_strobes != 6 * VOTES)
+                fail($sformatf("bank B capacitor %0d sampled after %0d of %0d search votes", k,
+                               calibration_strobes, 6 * VOTES));
     end
 
     for (genvar k = 0; k < 4; k++) begin : freshness
@@ -343,28 +387,26 @@ module sequencer_tb;
         return code < 0 ? 0 : code > 1023 ? 1023 : code;
     endfunction
 
-    task automatic run_case(string name, real offset, real noise, int frames, real tone,
-                            real enable_delay, int step_forced = -1, int zeros_forced = 0);
-        int expected_trim_code, ideal, error;
-        int errors_before = failures;
-        real residual;
-
+    // Levels: search_level through the calibration, then random levels or full scale
+    task automatic prepare_case(real offset, real noise, int frames, real tone, real search_level,
+                                bit full_scale, int step_forced, int zeros_forced);
         offset_mv = offset;
         noise_mv = noise;
         forced_step = step_forced;
         forced_zeros = zeros_forced;
         tone_v = tone;
         tone_phase = random_below(360) * 3.14159265358979 / 180.0;
-        for (int f = 0; f < MAX_FRAMES; f++) dc_level_v[f] = 0.0;
-        for (int f = 4; f < 6 + frames; f++)
-            dc_level_v[f] = 2.0 * LSB_MV / 1000.0 * (random_below(1000) + 12 - 512 + 0.5);
+        for (int f = 0; f < MAX_FRAMES; f++) dc_level_v[f] = f < FIRST_SAMPLE_FRAME ? search_level : 0.0;
+        for (int f = FIRST_SAMPLE_FRAME; f < FIRST_SAMPLE_FRAME + 2 + frames; f++)
+            dc_level_v[f] = full_scale ? FULL_SCALE_V
+                          : 2.0 * LSB_MV / 1000.0 * (random_below(1000) + 12 - 512 + 0.5);
+    endtask
 
-        en = 1'b0;
-        repeat (4) @(posedge clk);
-        for (int a = 0; a < MAX_CYCLES; a++) decision_at[a] = 1'bx;
-        for (int n = 0; n < MAX_FRAMES; n++) valid_code[n] = 'x;
-        #(enable_delay);
-        en = 1'b1;
+    // Trim, READY and codes once the last frame of the case has converted
+    task automatic check_case(string name, real offset, real noise, int frames, int step_forced);
+        int expected_trim_code, ideal, error;
+        int errors_before = failures;
+        real residual;
 
         wait (cycle_index == CALIBRATION_CYCLES + 32 * (frames - 1) + 24);
 
@@ -384,21 +426,33 @@ module sequencer_tb;
             fail($sformatf("%s: %0d calibration strobes", name, calibration_strobes));
         if (conversion_strobes != 10 * frames)
             fail($sformatf("%s: %0d conversion strobes in %0d frames", name, conversion_strobes, frames));
+        if (ready_rise_index != CALIBRATION_CYCLES)
+            fail($sformatf("%s: READY rose at cycle %0d of calibration", name, ready_rise_index));
 
         // Codes against the input level that each bank sampled, with the offset left after trim
-        residual = offset + TRIM_STEP_MV * (trim - 31.5);
         if (valid_codes != frames)
             fail($sformatf("%s: %0d valid codes in %0d frames", name, valid_codes, frames));
         for (int n = 0; n < valid_codes; n++) begin
-            ideal = ideal_code(dc_level_v[4 + n], residual);
+            ideal = ideal_code(dc_level_v[FIRST_SAMPLE_FRAME + n], residual);
             error = int'(valid_code[n]) - ideal;
             if (noise == 0.0 ? error != 0 : (error > 1 || error < -1))
                 fail($sformatf("%s: code %0d is %0d, expected %0d", name, n, valid_code[n], ideal));
         end
 
         $display("case %-12s offset %7.3f mV noise %5.3f mV trim %2d residual %7.3f mV codes %0d failures %0d",
-                 name, offset, noise, trim, offset + TRIM_STEP_MV * (trim - 31.5), valid_codes,
-                 failures - errors_before);
+                 name, offset, noise, trim, residual, valid_codes, failures - errors_before);
+    endtask
+
+    // One case: EN low for low_edges clock edges and enable_delay more, calibrate, convert
+    task automatic run_case(string name, real offset, real noise, int frames, real tone,
+                            real enable_delay, int step_forced = -1, int zeros_forced = 0,
+                            real search_level = 0.0, bit full_scale = 1'b0, int low_edges = 4);
+        prepare_case(offset, noise, frames, tone, search_level, full_scale, step_forced, zeros_forced);
+        en = 1'b0;
+        repeat (low_edges) @(posedge clk);
+        #(enable_delay);
+        en = 1'b1;
+        check_case(name, offset, noise, frames, step_forced);
     endtask
 
     // Directed 8-of-16 and 9-of-16 votes on one step
@@ -411,9 +465,41 @@ module sequencer_tb;
                            trim[5 - step]));
     endtask
 
+    // A state that reset never leads to, forced for one instant after the checks of cycle
+    // at_cycle. The sequencer must spend the next cycle idle with its reset outputs and then
+    // calibrate again, so the testbench restarts its count to follow the new calibration.
+    typedef enum {UNUSED_MODE, CONVERT_UNSEARCHED, SEARCHED_EARLY, FRAME_BEYOND} lost_t;
+
+    task automatic run_lost(string name, lost_t state, int at_cycle, real offset, int frames);
+        wait (cycle_index == at_cycle);
+        #(CHECK_DELAY + 17.0);
+        prepare_case(offset, 0.0, frames, 0.0, 0.0, 1'b0, -1, 0);
+        case (state)
+            UNUSED_MODE: force dut.mode = 2'b11;
+            CONVERT_UNSEARCHED: force dut.searched = 1'b0;
+            SEARCHED_EARLY: force dut.searched = 1'b1;
+            FRAME_BEYOND: force dut.frame = 3'd7;
+        endcase
+        #(0.5);
+        case (state)
+            UNUSED_MODE: release dut.mode;
+            CONVERT_UNSEARCHED, SEARCHED_EARLY: release dut.searched;
+            FRAME_BEYOND: release dut.frame;
+        endcase
+        forget_history();
+        edges_since_enable = 1;
+        share_lag = 1'b1;
+
+        @(posedge clk);
+        #(CHECK_DELAY);
+        if (dut.mode !== 2'd0 || ready !== 1'b0)
+            fail($sformatf("%s: mode %b and READY %b one cycle after the forced state", name, dut.mode, ready));
+        check_case(name, offset, 0.0, frames, -1);
+    endtask
+
     // Simulated-time limit, so that a stuck case ends the run without a result
     initial begin
-        #(200_000.0);
+        #(400_000.0);
         $display("stopped at the time limit");
         $finish;
     end
@@ -448,6 +534,37 @@ module sequencer_tb;
         #(5.0);
         en = 1'b0;
         run_case("after_abort", 3.0, 0.0, 2, 0.0, 4.0);
+
+        // Full scale converts, EN falls while bank B holds it, and the input stays there
+        // through the search. The leak of an unparked bank B would rail the trim.
+        run_case("full_scale", 0.8, 0.0, 2, 0.0, 7.7, .full_scale(1'b1));
+        wait (cycle_index == CALIBRATION_CYCLES + 32 + 28);
+        #(10.0);
+        en = 1'b0;
+        run_case("reenable", -1.7, 0.0, 3, 0.0, 13.0, .search_level(FULL_SCALE_V));
+
+        // EN drops for 5 ns in the middle of a search at full scale
+        en = 1'b0;
+        repeat (2) @(posedge clk);
+        #(7.0);
+        en = 1'b1;
+        wait (cycle_index == SEARCH_FIRST + 4 * STEP_CYCLES + 7);
+        #(10.0);
+        run_case("glitch", 2.6, 0.0, 2, 0.0, 5.0, .search_level(-FULL_SCALE_V), .low_edges(0));
+
+        // Unreachable states, in a conversion and in the search
+        run_lost("unused_mode", UNUSED_MODE, CALIBRATION_CYCLES + 32 + 24, -3.3, 2);
+        run_lost("unsearched", CONVERT_UNSEARCHED, CALIBRATION_CYCLES + 32 + 24, 4.4, 2);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #(6.0);
+        en = 1'b1;
+        run_lost("flag_early", SEARCHED_EARLY, SEARCH_FIRST + 5 * STEP_CYCLES + 9, 0.4, 2);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #(6.0);
+        en = 1'b1;
+        run_lost("frame_beyond", FRAME_BEYOND, SEARCH_FIRST + 2 * STEP_CYCLES + 5, -0.65, 2);
 
         en = 1'b0;
         repeat (3) @(posedge clk);
