@@ -1,11 +1,11 @@
 waksar calibration: start-up offset search, then the 511/512 transition bracketed on each bank
 * The transistors are noiseless in a transient, so this bench shows the search on mismatch
 * alone. The effect of comparator noise on the vote is covered by the logic bench and the model.
-* Frame c0 starts at 113.75 ns. Bank B samples frames 4 and 6, bank A frames 5 and 7, and each
+* Frame c0 starts at 113.75 ns. Bank B samples frames 5 and 7, bank A frames 6 and 8, and each
 * bank sees -0.75 LSB once and +0.75 LSB once.
 .param enable_time=50n
 .param frame0=113.75n
-.param level_start={frame0 + 4u + 5n}
+.param level_start={frame0 + 5u + 5n}
 .param lsb={2 * vref / 1024}
 .csparam supply={vdd}
 .csparam reference={vref}
@@ -17,12 +17,15 @@ waksar calibration: start-up offset search, then the 511/512 transition brackete
 .include $ROOT/netlist/waksar.spice
 .include $ROOT/benches/include/converter.sp
 
+* enable, rising between clock edges
+Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 1n} {vdd})
+
 Vinput_p input_p_source 0 pwl(0 {vicm - 0.375 * lsb}
 + {level_start + 2u} {vicm - 0.375 * lsb} {level_start + 2u + 1n} {vicm + 0.375 * lsb})
 Vinput_n input_n_source 0 pwl(0 {vicm + 0.375 * lsb}
 + {level_start + 2u} {vicm + 0.375 * lsb} {level_start + 2u + 1n} {vicm - 0.375 * lsb})
 
-.tran 1n 8.9u
+.tran 1n 9.9u
 .control
 set num_threads=1
 let threshold = supply / 2
@@ -41,7 +44,7 @@ print time_us
 * trim code and the shared node during the search
 let trim_code = 0
 foreach bit 5 4 3 2 1 0
-  meas tran trim_level find v(trim$bit) at=5.5u
+  meas tran trim_level find v(trim$bit) at=6.5u
   let trim_code = 2 * trim_code + (trim_level gt threshold)
 end
 print trim_code

@@ -8,7 +8,7 @@ from waksar.measure import RecordError, ideal_code, valid_codes
 from waksar.sequencer_power import PowerError, sequencer_mw
 
 LEVELS = [-0.96, -0.48, 0.0, 0.48, 0.96]
-CONVERSION_START_NS = 5113.75
+CONVERSION_START_NS = 6113.75
 
 
 def power(folder):

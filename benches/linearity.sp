@@ -1,8 +1,8 @@
 waksar linearity: nine DC inputs over 90% of full scale, code and final DAC-node residue
-* Frame c0 starts at 113.75 ns. Input j is held through frame 4 + j and converted in frame 5 + j.
+* Frame c0 starts at 113.75 ns. Input j is held through frame 5 + j and converted in frame 6 + j.
 .param enable_time=50n
 .param frame0=113.75n
-.param level_start={frame0 + 4u + 5n}
+.param level_start={frame0 + 5u + 5n}
 .param span={0.9 * vref}
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice
@@ -11,6 +11,9 @@ waksar linearity: nine DC inputs over 90% of full scale, code and final DAC-node
 .include $ROOT/netlist/sequencer.spice
 .include $ROOT/netlist/waksar.spice
 .include $ROOT/benches/include/converter.sp
+
+* enable, rising between clock edges
+Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 1n} {vdd})
 
 * per side, input j is vicm + (j - 4) * span / 8, stepping at the start of each frame
 Vinput_p input_p_source 0 pwl(0 {vicm - span / 2}
@@ -24,7 +27,7 @@ Vinput_p input_p_source 0 pwl(0 {vicm - span / 2}
 + {level_start + 8u} {vicm + 3 * span / 8} {level_start + 8u + 1n} {vicm + span / 2})
 Einput_n input_n_source 0 vol={2 * vicm} - v(input_p_source)
 
-.tran 1n 13.9u
+.tran 1n 14.9u
 .control
 set num_threads=1
 save v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -1,4 +1,4 @@
-* Whole-converter fixture: supplies, reference, clock, enable and the converter with its pin loads
+* Whole-converter fixture: supplies, reference, clock, enable pin and the converter with its pin loads
 
 * supplies and reference
 Vsupply vdd 0 {vdd}
@@ -10,8 +10,7 @@ Vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 14.625n 31.25n)
 Rclock clock_source clk 50
 Cclock clk 0 20f
 
-* enable, rising between clock edges
-Venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 1n} {vdd})
+* enable pin, driven from enable_source by each deck
 Renable enable_source en 50
 Cenable en 0 20f
 
