@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, offset_bound, valid_codes
+from waksar.measure import RecordError, bank_offset_bounds, valid_codes
 
 # bank and input level, in LSB, of the four valid codes in order
 CONVERSIONS = [("b", -0.75), ("a", -0.75), ("b", 0.75), ("a", 0.75)]
@@ -14,11 +14,10 @@ def main():
     record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "calibration.txt"
     _, codes = valid_codes(record, len(CONVERSIONS), float(os.environ["SIGNOFF_VDD"]) / 2)
 
-    bounds = {}
-    for bank in "ab":
-        pairs = [(level, code) for (name, level), (_, code) in zip(CONVERSIONS, codes) if name == bank]
-        bounds[bank] = offset_bound(pairs)
-        print(f"bank {bank}: " + ", ".join(f"{level:+.2f} LSB -> {code}" for level, code in pairs), file=sys.stderr)
+    conversions = [(bank, level, code) for (bank, level), (_, code) in zip(CONVERSIONS, codes)]
+    for bank, level, code in conversions:
+        print(f"bank {bank}: {level:+.2f} LSB -> {code}", file=sys.stderr)
+    bounds = bank_offset_bounds(conversions)
 
     for index, (_, code) in enumerate(codes):
         print(f"code_{index} = {code}")

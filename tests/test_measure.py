@@ -140,6 +140,15 @@ def test_offset_bracket_with_four_levels_is_tighter():
     assert measure.offset_bound(conversions) == 0.25
 
 
+def test_offset_bracket_of_each_bank_in_either_order():
+    conversions = [("b", -0.75, 511), ("a", -0.75, 512), ("b", 0.75, 512), ("a", 0.75, 512)]
+    expected = {"a": float("inf"), "b": 0.75}
+    assert measure.bank_offset_bounds(conversions) == expected
+    assert measure.bank_offset_bounds(conversions[::-1]) == expected
+    with pytest.raises(RecordError):
+        measure.bank_offset_bounds([])
+
+
 def test_project_includes_are_inlined_with_the_root(tmp_path):
     from waksar.ngspice import inline_project
 

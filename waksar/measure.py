@@ -161,3 +161,13 @@ def offset_bound(conversions):
     if lower >= upper:
         return float("inf")
     return float(max(abs(lower), abs(upper)))
+
+
+def bank_offset_bounds(conversions):
+    """Offset bound of each bank, as offset_bound gives it, from (bank, input in LSB, code) triples."""
+    pairs = {}
+    for bank, level, code in conversions:
+        pairs.setdefault(bank, []).append((level, code))
+    if not pairs:
+        raise RecordError("no conversions to bracket")
+    return {bank: offset_bound(pairs[bank]) for bank in sorted(pairs)}
