@@ -132,29 +132,23 @@ module waksar_sequencer (
     assign decision_cycle_next = !cycle_next[0] && cycle_next >= 5'd2 && cycle_next <= 5'd20;
 
     // Search position
-    // The trim bit under test and the cycle within its step follow from the calibration
-    // count alone, so no search register can disagree with the frame count.
-    function automatic logic [5:0] step_bit(logic [7:0] at);
-        step_bit = '0;
-        for (int s = 0; s < 6; s++)
-            if (at >= 8'(SEARCH_FIRST + STEP_CYCLES * s) && at < 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1)))
-                step_bit = 6'b100000 >> s;
-    endfunction
+    // Step s tests trim bit 5 - s. Where it stands follows from the calibration count alone,
+    // so no search register can disagree with the frame count.
+    logic       searching, voting_next;
+    logic [5:0] step_last;
 
-    function automatic logic [4:0] step_cycle(logic [7:0] at);
-        step_cycle = '0;
-        for (int s = 0; s < 6; s++)
-            if (at >= 8'(SEARCH_FIRST + STEP_CYCLES * s) && at < 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1)))
-                step_cycle = 5'(at - 8'(SEARCH_FIRST + STEP_CYCLES * s));
-    endfunction
+    assign searching = mode == CALIBRATE && count >= 8'(SEARCH_FIRST) && count < 8'(SEARCH_END);
 
-    logic [5:0] test_bit;
-    logic       step_end, voting_next;
-
-    assign test_bit = mode == CALIBRATE ? step_bit(count) : 6'b000000;
-    assign step_end = |test_bit && step_cycle(count) == 5'(STEP_CYCLES - 1);
-    assign voting_next = calibrate_next && |step_bit(count_next)
-                      && step_cycle(count_next) >= 5'(SETTLE_CYCLES);
+    always_comb begin
+        step_last = '0;
+        voting_next = 1'b0;
+        for (int s = 0; s < 6; s++) begin
+            step_last[5 - s] = searching && count == 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1) - 1);
+            if (count_next >= 8'(SEARCH_FIRST + STEP_CYCLES * s + SETTLE_CYCLES)
+                && count_next < 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1)))
+                voting_next = calibrate_next;
+        end
+    end
 
     // Trim search and SAR decisions
     logic       strobed, strobed_next;
@@ -176,12 +170,12 @@ module waksar_sequencer (
             searched_next = 1'b0;
         end else if (mode == CALIBRATE && count == 8'(SEARCH_FIRST - 1)) begin
             trim_next = 6'b100000;
-        end else if (step_end) begin
+        end else if (|step_last) begin
             // Keep the bit while the comparator still reads below zero
-            if (zeros_total < 5'(MAJORITY)) trim_next = trim & ~test_bit;
-            trim_next = trim_next | (test_bit >> 1);
-            if (test_bit == 6'b000001) searched_next = 1'b1;
-        end else if (|test_bit) begin
+            if (zeros_total < 5'(MAJORITY)) trim_next = trim & ~step_last;
+            trim_next = trim_next | (step_last >> 1);
+            if (step_last == 6'b000001) searched_next = 1'b1;
+        end else if (searching) begin
             zeros_next = zeros_total;
         end
 
