@@ -1,0 +1,38 @@
+"""Offset bound of each bank after a calibration that ran with full scale held and applied."""
+
+import os
+import sys
+from pathlib import Path
+
+from waksar.measure import RecordError, bank_offset_bounds, valid_codes
+
+# two full-scale codes before EN fell, then bank and input level, in LSB, after the new search
+FULL_SCALE_CODES = 2
+CONVERSIONS = [("b", -0.75), ("a", -0.75), ("b", 0.75), ("a", 0.75)]
+
+
+def main():
+    record = Path(os.environ.get("SIGNOFF_DIR", ".")) / "reenable.txt"
+    _, codes = valid_codes(record, FULL_SCALE_CODES + len(CONVERSIONS), float(os.environ["SIGNOFF_VDD"]) / 2)
+
+    print(f"full scale before EN fell: {[code for _, code in codes[:FULL_SCALE_CODES]]}", file=sys.stderr)
+    conversions = [(bank, level, code) for (bank, level), (_, code) in zip(CONVERSIONS, codes[FULL_SCALE_CODES:])]
+    for bank, level, code in conversions:
+        print(f"bank {bank}: {level:+.2f} LSB -> {code}", file=sys.stderr)
+    bounds = bank_offset_bounds(conversions)
+
+    for index, (_, code) in enumerate(codes):
+        print(f"code_{index} = {code}")
+    unbracketed = [bank for bank, bound in bounds.items() if bound == float("inf")]
+    if unbracketed:
+        sys.exit(f"reenable: transition of bank {', '.join(unbracketed)} lies outside +-0.75 LSB; no bound printed")
+    for bank, bound in bounds.items():
+        print(f"offset_bank_{bank}_lsb = {bound}")
+    print(f"offset_lsb = {max(bounds.values())}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, ValueError, KeyError) as error:
+        sys.exit(f"reenable: {error}")
