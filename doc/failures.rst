@@ -94,10 +94,14 @@ Calibration bench read no trim code
 Bank B left unparked through the search
    Bank B had its calibration switches tied off, so through the 3.4 us search it held whatever
    it sampled before EN fell, and it sampled the live input in the last calibration frame while
-   bank A's final votes ran. Through the leaky share switches that moved the search node. Bank B
-   now sits on VCM from the first calibration frame to the end of the search, and because the
-   last vote falls at cycle 142, inside frame 4, it samples in a sixth frame. Calibration takes
-   6 us, and READY and the first code come 1 us later than before.
+   bank A's final votes ran. Through the leaky share switches that moved the search node. With
+   full scale held in bank B and on the input, the re-enable bench, timed for the five frames
+   of that sequencer, read 10 mV on the search node at fast_hot and 1.62 V, a trim code of 0,
+   and codes 501 and 502 for -0.75 and +0.75 LSB.
+   Bank B now sits on VCM from the first calibration frame to the end of the search, and because
+   the last vote falls at cycle 142, inside frame 4, it samples in a sixth frame. The same bench
+   now reads 4.6 uV, a trim code of 31 and 0.75 LSB. Calibration takes 6 us, and READY and the
+   first code come 1 us later than before.
 
 Sequencer could stay in a mode it never enters
    The two-bit mode had a fourth code with no way out, and READY followed the next mode whether
