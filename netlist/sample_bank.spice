@@ -13,22 +13,9 @@ Xsample_n2 inn tn2 track2 trackb2 vdd vss bootstrap_switch
 Xsample_n3 inn tn3 track3 trackb3 vdd vss bootstrap_switch
 
 * sharing onto the DAC
-Xshare_p0 tp0 dacp share shareb vdd vss share_switch
-Xshare_p1 tp1 dacp share shareb vdd vss share_switch
-Xshare_p2 tp2 dacp share shareb vdd vss share_switch
-Xshare_p3 tp3 dacp share shareb vdd vss share_switch
-Xshare_n0 tn0 dacn share shareb vdd vss share_switch
-Xshare_n1 tn1 dacn share shareb vdd vss share_switch
-Xshare_n2 tn2 dacn share shareb vdd vss share_switch
-Xshare_n3 tn3 dacn share shareb vdd vss share_switch
+Xshare_p tp0 tp1 tp2 tp3 dacp share shareb vdd vss share_switch
+Xshare_n tn0 tn1 tn2 tn3 dacn share shareb vdd vss share_switch
 
 * calibration
-Xcal_p0 tp0 vcm cal calb vdd vss cal_switch
-Xcal_p1 tp1 vcm cal calb vdd vss cal_switch
-Xcal_p2 tp2 vcm cal calb vdd vss cal_switch
-Xcal_p3 tp3 vcm cal calb vdd vss cal_switch
-Xcal_n0 tn0 vcm cal calb vdd vss cal_switch
-Xcal_n1 tn1 vcm cal calb vdd vss cal_switch
-Xcal_n2 tn2 vcm cal calb vdd vss cal_switch
-Xcal_n3 tn3 vcm cal calb vdd vss cal_switch
+Xcal tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 vcm cal calb vdd vss cal_switch
 .ends sample_bank
