@@ -22,9 +22,7 @@ rinp sourcep inp 200
 rinn sourcen inn 200
 
 * A short frame. All four capacitors track together, the bank is shared onto the reset DAC,
-* and the MSB bottom plate of the P side falls to vss at 200 ns. The settled level is read
-* 120 ns after the step, long after the slow pole and soon enough that leakage at fast_hot
-* moves it by little.
+* and the MSB bottom plate of the P side falls to vss at 200 ns. The strobe is one cycle later.
 vsample ctl_sample 0 pwl(0 0 10n 0 11n {vdd} 110n {vdd} 111n 0)
 vreset ctl_reset 0 pwl(0 {vdd} 120n {vdd} 121n 0)
 vshare ctl_share 0 pwl(0 0 130n 0 131n {vdd})
@@ -50,21 +48,51 @@ Xfront inp inn vref vcm sample_a0 sample_a1 sample_a2 sample_a3
 Cload_p dacp 0 20f
 Cload_n dacn 0 20f
 
+* one MIM unit, for the capacitances of the charge balance
+vunit unit_drive 0 dc 0 ac 1
+Xunit unit_drive 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 .control
 set num_threads=1
-save dacp
+save dacp vref xfront.bp8 xfront.tap0 xfront.tap1 xfront.tap2 xfront.tap3 i(vunit)
+
+* capacitances in fF
+* The prediction below only scales what is still moving at the strobe by these weights, so the
+* estimated wire and switch loads need no more than a few percent of accuracy.
+ac lin 1 1meg 1meg
+let unit = abs(imag(i(vunit))) / (2 * pi * 1e6) * 1e15
+let msb_ff = 256 * unit
+let rest_ff = 256 * unit
+let plate_ff = 122 * unit + 40 + 8
+let total_ff = 512 * unit + 100 + 30 + 4 * plate_ff
+set msb = "$&msb_ff"
+set rest = "$&rest_ff"
+set plate = "$&plate_ff"
+set total = "$&total_ff"
+
 set worst = 0
 set least_step = 1000
-
 foreach level 0.9 1.2 1.5
   alterparam input_p=$level
   reset
   tran 0.1n 320n 0 0.5n
-  meas tran settled find v(dacp) at=320n > /dev/null
-  meas tran strobe find v(dacp) at=231.25n > /dev/null
   meas tran before find v(dacp) at=199n > /dev/null
-  let error = abs(strobe - settled)/(1.2/1024)
-  let step = 1000*(before - settled)
+  meas tran reference find v(vref) at=199n > /dev/null
+  meas tran node find v(dacp) at=231.25n > /dev/null
+  meas tran bottom find v(xfront.bp8) at=231.25n > /dev/null
+  meas tran supply find v(vref) at=231.25n > /dev/null
+  meas tran plate0 find v(xfront.tap0) at=231.25n > /dev/null
+  meas tran plate1 find v(xfront.tap1) at=231.25n > /dev/null
+  meas tran plate2 find v(xfront.tap2) at=231.25n > /dev/null
+  meas tran plate3 find v(xfront.tap3) at=231.25n > /dev/null
+
+  * Final value from the charge balance at the strobe. The charge on the node and its plates is
+  * conserved, so only what the MSB bottom plate, vref and the plates still owe the node moves it.
+  let owed = $msb * (0 - bottom) + $rest * (reference - supply)
+  let owed = owed + $plate * (plate0 + plate1 + plate2 + plate3 - 4 * node)
+  let final = node + owed / $total
+  let error = abs(node - final) / (1.2 / 1024)
+  let step = 1000 * (before - final)
   if error > $worst
     set worst = "$&error"
   end
