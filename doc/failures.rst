@@ -90,3 +90,38 @@ Linearity deck lost its sequencer
 Calibration bench read no trim code
    A `>` inside a `let` of the control section is taken as output redirection, so the trim code
    came out as zero. The comparison is now written with `gt`.
+
+Off share switches leaked at 1.62 V and 125 C
+   The share switch was a low-Vt transmission gate whose off PMOS had its gate at VDD, so a plate
+   near 1.5 V left it reverse-biased by only 0.12 V at 1.62 V. At ff and 125 C the held node of
+   the converting bank drifted by hundreds of LSB, while the fast corner at 1.98 V hid it. The
+   share switches are now NMOS devices with their gate bootstrapped to the DAC node when on and at
+   VSS when off, which keeps them 0.2 V beyond cut-off at any supply. The hold_droop row watches
+   it at ff, 125 C and 1.62 V.
+
+Calibration and reset switches leaked too
+   A low-Vt PMOS with its gate at VDD passed 0.37 uA from a 1.6 V plate to VCM at ff, 125 C and
+   1.62 V, and the reset PMOS passed 2 nA into a node held at 1.35 V. The calibration switches
+   now use the share switch's booster referred to VCM, and the reset PMOS is a standard-Vt device.
+
+Share booster pulled its bottom plate below VSS
+   The first booster opened its pass device from the share line, as the sampling switch does.
+   With the bottom plate already released it was dragged to -0.6 V, and holding it at VSS any
+   longer would have drained the shared charge through the follower. The gate line is now lifted
+   first, and the pass device opens only once the follower holds the bottom plate.
+
+Share booster overstressed its devices at turn-off
+   Pulling the gate line straight into the falling share line put 2.3 V across the off device and
+   discharged the boost node to 0.6 V under VDD, which forward-biased the charge device's drain
+   into its well. The bottom plate is now grounded first with the pass device on, then the pass
+   device closes, and only then is the gate line pulled down.
+
+Calibration devices lagged their boosted gate
+   With 0.42 um devices the plates charged more slowly than the gate rose, and at fast_hot a plate
+   starting at 0.2 V saw 2.07 V to its gate. Devices of 2 um follow the gate within VDD.
+
+Settling deck read a slow restore as settled
+   The deck compared the node 31 ns and 120 ns after the MSB step, so a restore slower than about
+   100 ns looked settled. It now compares the node at the strobe with the final value that the
+   charge balance predicts from what the plates, the MSB bottom plate and VREF still owe the node.
+   With 4 um long share devices it reads 194 LSB, where the previous comparison read 152 LSB.
