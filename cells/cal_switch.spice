@@ -4,8 +4,9 @@
 
 * calibration devices
 * Off, with the gate at vss, they stay off for plates anywhere from 0.2 to 1.6 V, which a PMOS
-* with its gate at vdd does not at 1.62 V. On, the boosted gate gives each about 3 kohm at vcm
-* and slow_cold, so the plates settle within a few ns.
+* with its gate at vdd does not at 1.62 V. On, each is about 0.8 kohm at vcm and slow_cold. They
+* are 2 um wide so that a plate starting at 0.2 V keeps up with the rising gate, which would
+* otherwise run more than vdd ahead of it.
 Xcal_p0 plate_p0 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcal_p1 plate_p1 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcal_p2 plate_p2 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,6 +38,9 @@ Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.2
 Xoff gate vdd late vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * local timing
+* The off line follows the calibration line at once. The release line follows the slow complement, and the
+* late line follows release through a weak, long pull-up. At turn-off the three steps therefore
+* come in that order, while at turn-on all three lines move within about a ns.
 Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_p off on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_n release onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,6 +49,12 @@ Xdelay_n delayed release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 Xdelay_p delayed release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlate_n late delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlate_p late delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* About 20 fF each, which keeps the edges of the calibration lines from kicking these small nodes past
+* the rails.
+Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xrelease_load release vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xdelay_load delayed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * gate line across the bank's eight capacitors, and the bank's calibration lines
 Cgate_wire gate vss 24f
