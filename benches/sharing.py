@@ -12,7 +12,10 @@ BANK_CAPACITORS = 4
 
 
 def junction_ff(folder, header, netlist, vdd, level, node_level):
-    """Capacitance that the three switches of one bank capacitor hang on its top plate, all off."""
+    """Capacitance that the switches of one bank capacitor hang on its top plate, all off.
+
+    The share and calibration cells serve several capacitors, whose other plates sit at the same level.
+    """
     deck = Path(folder) / "junction.sp"
     deck.write_text(f"""* switch junctions on one bank top plate while it holds
 .include {header}
@@ -22,9 +25,10 @@ vinput input 0 {level}
 vcommon common 0 {level}
 vnode node 0 {node_level}
 vplate plate 0 dc {level} ac 1
+vother other 0 {level}
 Xsample input plate 0 vdd vdd 0 bootstrap_switch
-Xshare plate node 0 vdd vdd 0 share_switch
-Xcal plate common 0 vdd vdd 0 cal_switch
+Xshare plate other other other node 0 vdd vdd 0 share_switch
+Xcal plate other other other other other other other common 0 vdd vdd 0 cal_switch
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

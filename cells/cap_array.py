@@ -6,11 +6,12 @@ from pathlib import Path
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 
-# A bank capacitor's top-plate strap and the junctions of its three switches hold sampled charge
-# too, and the DAC node's own load cancels out of the code. On the extracted array 119 units bring
-# the sampled capacitance of a bank side to that of the DAC's 512 units at tt (the sharing bench
+# A bank capacitor's top-plate strap and the junctions of its switches hold sampled charge too,
+# and the DAC node's own load cancels out of the code. On the extracted array 120 units bring the
+# sampled capacitance of a bank side within 0.1% of the DAC's 512 units at tt, and the gain error
+# stays within 1.5% at the corners, where the units move and the straps do not (the sharing bench
 # prints the balance). layout/cap_array.tcl draws the same count.
-BANK_UNITS = 119
+BANK_UNITS = 120
 DAC_BITS = range(8, -1, -1)
 
 

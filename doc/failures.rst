@@ -179,3 +179,11 @@ Settling deck read a slow restore as settled
    100 ns looked settled. It now compares the node at the strobe with the final value that the
    charge balance predicts from what the plates, the MSB bottom plate and VREF still owe the node.
    With 4 um long share devices it reads 194 LSB, where the previous comparison read 152 LSB.
+
+Bank gain moved again with the boosted share switches
+   The new share and calibration switches hang 4.9 fF on each bank top plate at tt, against
+   11.6 fF for the transmission gates, and the sharing bench then read -0.70% of gain at tt with
+   119 units. The sharing bench's junction deck also had to follow the new cells, which serve
+   four and eight plates. Each bank capacitor is now 120 units, two rows of 60, which leaves
+   +0.18% at tt, -0.91% at slow_cold and +1.46% at fast_hot and puts both banks on the centre
+   of their side.

@@ -1,6 +1,6 @@
 # cap_array layout: both sampling banks and the DAC, common centroid in a ring of dummies
 
-set bank_units 119
+set bank_units 120
 set columns 64
 set pitch_x 3.6
 set pitch_y 5.0

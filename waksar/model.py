@@ -10,7 +10,7 @@ from .measure import code_with_residue, sndr_db
 from .ngspice import SimulationError, run
 
 UNIT_FF = 9.25
-BANK_UNITS = 119
+BANK_UNITS = 120
 DAC_UNITS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
 
 # The kit's MIM matching: sigma of C is 0.47% um over the square root of the drawn area plus
