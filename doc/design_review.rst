@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and were asked to break it with worked cases. A second reading of
-the plan added two cases (R2-1 and R2-2). Every fix below is in the design. The last column
-names the row or test of this project that covers the case, or says that the part is not built.
+the plan added two cases (R2-1 and R2-2), and a review of the first working converter added six
+more (R3-1 to R3-6), with the share-switch leakage measured on the landed netlists. Every fix
+below is in the design. The last column names the row or test of this project that covers the
+case, or says that the part is not built.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +55,7 @@ names the row or test of this project that covers the case, or says that the par
        break the model agreement alone.
      - risks model_agreement, linearity
      - Each point is the code plus the final DAC-node residue, limited to one LSB.
-     - ``linearity`` bench; pytest cases of the residue reading; ``model_agreement`` not built
-       yet
+     - ``linearity`` and ``model_agreement`` rows; pytest cases of the residue reading
    * - 6
      - The share switch sits in series with every DAC step, and at about 2 kohm it left
        2.1 LSB at the next strobe.
@@ -99,7 +100,7 @@ names the row or test of this project that covers the case, or says that the par
      - risks noise, sndr
      - The noise bench takes the decision time and the preamplifier gain reached then from a
        transient, and refers latch and preamplifier noise through that gain.
-     - ``noise`` row; the model's noise parameter is not built yet
+     - ``noise`` row; the model bench takes its comparator noise from the same computation
    * - R2-2
      - Conversions alternate banks, so bracketing the transition with four levels spread over
        both banks can hide an offset of 1.3 LSB in one bank.
@@ -107,3 +108,49 @@ names the row or test of this project that covers the case, or says that the par
      - Each bank sees -0.75 and +0.75 LSB, the transition is bracketed for each bank, and the
        worse bound is printed.
      - ``offset`` row (``calibration`` bench)
+   * - R3-1
+     - The off share switch was a low-Vt PMOS with its gate at VDD, reverse-biased only by VDD
+       less the plate voltage. Four of them moved a held DAC node by 56 mV in 700 ns at ff,
+       125 C and 1.62 V, and linearity read 5.9 LSB there. The calibration switches had the
+       same PMOS.
+     - blocks linearity, function, notch inside the specified range
+     - Share and calibration switches are NMOS devices whose gate a local booster lifts about
+       0.9 VDD above the DAC node (or VCM) when on and holds at VSS when off. The DAC reset PMOS
+       is a standard-Vt device. The bank capacitors were resized for the new junctions.
+     - ``hold_droop`` project row at fast_hot with VDD at 1.62 V (plates of the other bank at
+       0.2 and 1.6 V); ``settling`` at slow_cold; the crossed-corner runs of ``make crossed``
+   * - R3-2
+     - Bank B was never parked, so through the search it held what it sampled before EN fell
+       and it sampled the live input while bank A's last votes ran.
+     - risks offset
+     - Bank B sits on VCM from the first calibration frame to the end of the search and samples
+       in a sixth calibration frame, after the last vote.
+     - ``reenable_offset`` project row at fast_hot with VDD at 1.62 V; logic bench cases for the
+       parked bank and a full-scale re-enable
+   * - R3-3
+     - The mode register had a code with no way out, and READY followed the next mode whether
+       or not a search had run.
+     - minor (power-up)
+     - Every unreachable state returns to idle, READY comes from a flag that only the last
+       search step sets, and the datasheet asks for EN low until VDD, VREF and CLK are up.
+     - ``logic_bench`` cases for forced unreachable states and an EN glitch mid-search
+   * - R3-4
+     - The settling deck compared the node 31 ns and 120 ns after the step, so a restore slower
+       than about 100 ns read as settled.
+     - minor
+     - The node at the strobe is compared with the final value that the charge balance of the
+       node predicts.
+     - ``settling`` row
+   * - R3-5
+     - The noise estimate wired the comparator and its trim in its own deck, so a fault planted
+       in the shared netlist never reached the noise row.
+     - maintenance
+     - The noise decks instantiate ``netlist/comparator_trimmed.spice`` from the bench's own
+       tree.
+     - ``noise`` row
+   * - R3-6
+     - The trim bank netlist was 600 lines of repeated units with nothing to write them.
+     - form
+     - ``cells/trim_bank.spice`` is written by ``cells/trim_bank.py``, and a test keeps the two
+       equal, as for the capacitor array.
+     - ``tests/test_generated.py``
