@@ -1,6 +1,7 @@
 # waksar build and checks
 
 PYTHON ?= python3
+JOBS ?= 8
 CONFIG := signoff/waksar.toml
 
 # benches and their scripts import the project's own package from the tree
@@ -37,4 +38,4 @@ clean:
 
 # crossings of the supply and temperature range, outside CI; figures in build/signoff/waksar_crossed
 crossed: rtl layout
-	signoff run crossed/waksar_crossed.toml --only spec -j 8
+	signoff run crossed/waksar_crossed.toml --only spec -j $(JOBS)

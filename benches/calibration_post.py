@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, bank_offset_bounds, valid_codes
+from waksar.measure import RecordError, offset_figures, valid_codes
 
 # bank and input level, in LSB, of the four valid codes in order
 CONVERSIONS = [("b", -0.75), ("a", -0.75), ("b", 0.75), ("a", 0.75)]
@@ -17,16 +17,11 @@ def main():
     conversions = [(bank, level, code) for (bank, level), (_, code) in zip(CONVERSIONS, codes)]
     for bank, level, code in conversions:
         print(f"bank {bank}: {level:+.2f} LSB -> {code}", file=sys.stderr)
-    bounds = bank_offset_bounds(conversions)
 
     for index, (_, code) in enumerate(codes):
         print(f"code_{index} = {code}")
-    unbracketed = [bank for bank, bound in bounds.items() if bound == float("inf")]
-    if unbracketed:
-        sys.exit(f"transition of bank {', '.join(unbracketed)} lies outside +-0.75 LSB; no bound printed")
-    for bank, bound in bounds.items():
-        print(f"offset_bank_{bank}_lsb = {bound}")
-    print(f"offset_lsb = {max(bounds.values())}")
+    for name, value in offset_figures(conversions).items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -149,6 +149,15 @@ def test_offset_bracket_of_each_bank_in_either_order():
         measure.bank_offset_bounds([])
 
 
+def test_offset_figures_take_the_worse_bank_and_fail_without_a_bracket():
+    conversions = [("b", -0.75, 511), ("a", -0.25, 511), ("b", 0.75, 512), ("a", 0.25, 512)]
+    expected = {"offset_bank_a_lsb": 0.25, "offset_bank_b_lsb": 0.75, "offset_lsb": 0.75}
+    assert measure.offset_figures(conversions) == expected
+    assert measure.offset_figures(conversions[::-1]) == expected
+    with pytest.raises(RecordError):
+        measure.offset_figures([("b", -0.75, 512), ("b", 0.75, 512), ("a", -0.75, 511), ("a", 0.75, 512)])
+
+
 def test_project_includes_are_inlined_with_the_root(tmp_path):
     from waksar.ngspice import inline_project
 

@@ -171,3 +171,17 @@ def bank_offset_bounds(conversions):
     if not pairs:
         raise RecordError("no conversions to bracket")
     return {bank: offset_bound(pairs[bank]) for bank in sorted(pairs)}
+
+
+def offset_figures(conversions):
+    """Offset bound of each bank and the worse of them, in LSB, named as the benches print them.
+
+    Fails when a bank's transition lies outside its inputs, because then there is no bound.
+    """
+    bounds = bank_offset_bounds(conversions)
+    unbracketed = [bank for bank, bound in bounds.items() if bound == float("inf")]
+    if unbracketed:
+        raise RecordError(f"transition of bank {', '.join(unbracketed)} lies outside its inputs; no bound")
+    figures = {f"offset_bank_{bank}_lsb": bound for bank, bound in bounds.items()}
+    figures["offset_lsb"] = max(bounds.values())
+    return figures
