@@ -52,9 +52,12 @@ Xfront inp inn vref vcm sample_a0 low low low
 Cload_p dacp 0 20f
 Cload_n dacn 0 20f
 
-* The shared node is at 1.05 V in a conversion, held by charge that a DC operating point does
-* not keep. A noiseless 1 Gohm resistor sets that level here and adds nothing to the result.
-vnode node_level 0 {(vicm + vref)/2}
+* The shared node is held by charge that a DC operating point does not keep, so a noiseless
+* 1 Gohm resistor sets its level. In the operating point the share booster holds no charge and
+* the share gate sits at vdd, not above the node, so the level is 0.3 V, where that gate still
+* turns the share devices on at every corner. Like the input, the level does not enter the kT/C
+* totals.
+vnode node_level 0 0.3
 rnode_p node_level dacp 1g noisy=0
 rnode_n node_level dacn 1g noisy=0
 
