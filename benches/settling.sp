@@ -57,14 +57,14 @@ set num_threads=1
 save dacp vref xfront.bp8 xfront.tap0 xfront.tap1 xfront.tap2 xfront.tap3 i(vunit)
 
 * capacitances in fF
-* A plate carries 122 units, 40 fF of strap and 5 fF of switches, and the node adds 80 fF of
+* A plate carries 120 units, 73 fF of strap and 5 fF of switches, and the node adds 80 fF of
 * strap, 20 fF of comparator and 15 fF of switches. The prediction only scales what is still
 * moving at the strobe by these weights, so a few percent of error in them does not matter.
 ac lin 1 1meg 1meg
 let unit = abs(imag(i(vunit))) / (2 * pi * 1e6) * 1e15
 let msb_ff = 256 * unit
 let rest_ff = 256 * unit
-let plate_ff = 122 * unit + 40 + 5
+let plate_ff = 120 * unit + 73 + 5
 let total_ff = 512 * unit + 100 + 15 + 4 * plate_ff
 set msb = "$&msb_ff"
 set rest = "$&rest_ff"
