@@ -51,6 +51,10 @@ Xfront inp inn vref vcm sample_a0 sample_a1 sample_a2 sample_a3
 Cload_p dacp 0 20f
 Cload_n dacn 0 20f
 
+* The droop is some tens of uV. With the default tolerance the integration error alone reaches
+* 0.03 LSB, so this deck runs ten times tighter.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save dacp dacn xfront.tbp0 xfront.tbn0

@@ -125,3 +125,7 @@ Settling deck read a slow restore as settled
    100 ns looked settled. It now compares the node at the strobe with the final value that the
    charge balance predicts from what the plates, the MSB bottom plate and VREF still owe the node.
    With 4 um long share devices it reads 194 LSB, where the previous comparison read 152 LSB.
+
+Booster timing nodes kicked past the rails
+   The share line's edges coupled onto the small timing nodes of the booster and pushed one of
+   them 0.26 V past VDD at slow_cold. A load of about 20 fF on each keeps them within 0.07 V.
