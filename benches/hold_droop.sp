@@ -3,7 +3,7 @@
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice
 
-* Bank A samples full scale, so the P node holds 1.35 V and the N node 0.75 V. Bank B then
+* Bank A samples full scale, so the P node holds about 1.34 V and the N node 0.75 V. Bank B then
 * tracks 0.2 V on one side and 1.6 V on the other, and the two runs swap the sides.
 .param level_a=1.5 level_b=0.2
 
