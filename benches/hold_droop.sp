@@ -3,7 +3,7 @@
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice
 
-* Bank A samples full scale, so the P node holds 1.35 V and the N node 0.75 V. Bank B then
+* Bank A samples full scale, so the P node holds about 1.34 V and the N node 0.75 V. Bank B then
 * tracks 0.2 V on one side and 1.6 V on the other, and the two runs swap the sides.
 .param level_a=1.5 level_b=0.2
 
@@ -50,6 +50,10 @@ Xfront inp inn vref vcm sample_a0 sample_a1 sample_a2 sample_a3
 * comparator input pair, as a load
 Cload_p dacp 0 20f
 Cload_n dacn 0 20f
+
+* The droop is some tens of uV. With the default tolerance the integration error alone reaches
+* 0.03 LSB, so this deck runs ten times tighter.
+.options reltol=1e-4
 
 .control
 set num_threads=1

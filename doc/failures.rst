@@ -187,3 +187,7 @@ Bank gain moved again with the boosted share switches
    four and eight plates. Each bank capacitor is now 120 units, two rows of 60, which leaves
    +0.18% at tt, -0.91% at slow_cold and +1.46% at fast_hot and puts both banks on the centre
    of their side.
+
+Booster timing nodes kicked past the rails
+   The share line's edges coupled onto the small timing nodes of the booster and pushed one of
+   them 0.26 V past VDD at slow_cold. A load of about 20 fF on each keeps them within 0.07 V.
