@@ -17,7 +17,7 @@ def power(folder):
     if not analog.is_file():
         raise RecordError(f"{analog}: no analog power was written")
     analog_mw = float(analog.read_text().split()[0])
-    logic_mw = sequencer_mw(folder / "sequencer.vcd", os.environ.get("SIGNOFF_CORNER", "tt"),
+    logic_mw = sequencer_mw(folder / "sequencer.vcd", os.environ.get("SIGNOFF_PROCESS", "tt"),
                             float(os.environ.get("SIGNOFF_VDD", "1.8")), work=folder,
                             start_ns=CONVERSION_START_NS)
     print(f"analog_power_mw = {analog_mw:.4f}")

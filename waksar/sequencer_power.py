@@ -14,11 +14,11 @@ LIBERTY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.r
 VCD_SCOPE = "waksar_sequencer_cosim/sequencer"
 CLOCK_PERIOD_NS = 31.25
 
-# Liberty nearest to each corner of the converter, and its supply
+# Liberty nearest to each process corner of the converter, and its supply
 LIBERTY = {
     "tt": ("sky130_fd_sc_hd__tt_025C_1v80.lib", 1.80),
-    "slow_cold": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", 1.60),
-    "fast_hot": ("sky130_fd_sc_hd__ff_100C_1v95.lib", 1.95),
+    "ss": ("sky130_fd_sc_hd__ss_n40C_1v60.lib", 1.60),
+    "ff": ("sky130_fd_sc_hd__ff_100C_1v95.lib", 1.95),
 }
 
 # The synthesised netlist has an ideal clock. We add the clock network as this many times
@@ -164,14 +164,14 @@ def analyse(liberty, netlist, activity, work):
     return float(total.group(1)), float(pins.group(1)) * 1e-12
 
 
-def sequencer_mw(vcd, corner, vdd=None, work=None, start_ns=0.0):
+def sequencer_mw(vcd, process, vdd=None, work=None, start_ns=0.0):
     """Logic power in mW, scaled from the Liberty supply to vdd, plus the clock network."""
     vcd = Path(vcd).resolve()
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise PowerError(f"{vcd} is missing or empty")
-    if corner not in LIBERTY:
-        raise PowerError(f"no Liberty for corner {corner}")
-    name, liberty_vdd = LIBERTY[corner]
+    if process not in LIBERTY:
+        raise PowerError(f"no Liberty for process corner {process}")
+    name, liberty_vdd = LIBERTY[process]
     liberty = LIBERTY_DIR / name
     vdd = liberty_vdd if vdd is None else vdd
 
@@ -188,12 +188,12 @@ def sequencer_mw(vcd, corner, vdd=None, work=None, start_ns=0.0):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("vcd", help="VCD written by the co-simulation wrapper (+vcd)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--start-ns", type=float, default=0.0, help="leave out activity before this time")
     arguments = parser.parse_args()
     try:
-        power = sequencer_mw(arguments.vcd, arguments.corner, arguments.vdd, start_ns=arguments.start_ns)
+        power = sequencer_mw(arguments.vcd, arguments.process, arguments.vdd, start_ns=arguments.start_ns)
     except (PowerError, OSError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         sys.exit(1)
