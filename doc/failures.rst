@@ -191,3 +191,12 @@ Bank gain moved again with the boosted share switches
 Booster timing nodes kicked past the rails
    The share line's edges coupled onto the small timing nodes of the booster and pushed one of
    them 0.26 V past VDD at slow_cold. A load of about 20 fF on each keeps them within 0.07 V.
+
+Convert bench stopped at a crossing of the operating range
+   The sequencer power estimate took its Liberty by corner name and knew only the three locked
+   corners, so at ff, 125 C and 1.62 V the convert bench's post script exited without a figure.
+   The Liberty is now chosen by the process corner (tt, ss, ff), which every corner has.
+
+Mismatch samples ran at one crossing only
+   The crossed configuration gave the trim and notch rows their samples without naming corners,
+   and signoff ran the samples at the first crossing alone. Both rows now list every crossing.

@@ -40,7 +40,7 @@ def linearity(runs):
     axes.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("error after end-point fit (LSB)")
-    axes.set_title("Linearity, schematic", fontsize=9)
+    axes.set_title("Linearity, extracted array", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(HERE / "linearity.png", dpi=100)
