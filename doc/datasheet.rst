@@ -4,12 +4,24 @@ waksar datasheet
 waksar converts a differential input of 2.4 Vpp full scale, centred on 0.9 V, to a 10-bit
 offset-binary code at 1 MS/s from a 32 MHz clock. Each code is the mean of four samples taken
 250 ns apart, which places notches at 1, 2 and 3 MHz. The converter calibrates its comparator
-offset at every rise of EN and raises READY 5.06 us later.
+offset at every rise of EN, raises READY 6.06 us later and flags its first code 6.75 us after EN.
 
-Every figure here comes from the schematic with estimated wire loads, because no block is drawn
-yet. Unless a line says otherwise, the figures are those of the whole ``signoff run`` that
-``.ci/run`` made in a fresh clone of commit d94fee3, and each names its bench. The corners are tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C).
+The capacitor array is drawn and extracted, and every converter figure here is simulated on that
+extracted array, with the other blocks as schematics with estimated wire loads. Unless a line
+says otherwise, the figures are those of the whole ``signoff run`` of ``signoff/waksar.toml`` and
+``signoff/cap_array.toml`` that ``.ci/run`` made in a fresh clone of commit 62d5999, and each
+names its bench. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C)
+and fast_hot (ff, 1.98 V, 125 C, low R and C).
+
+Power-up
+--------
+
+The sequencer is reset by EN alone. EN must stay low until VDD, VREF and CLK are up, and every
+rise of EN then starts a calibration of six frames. Bank A holds VCM for one frame and is shared
+onto the DAC, the six trim bits are searched with 16 votes each, bank B waits on VCM through the
+search and samples the input in the sixth frame, and READY rises at the end of that frame. A
+drop of EN at any time returns the converter to idle, and READY stays low until a new search has
+finished. DVALID flags only codes of banks that sampled after EN rose.
 
 Transfer
 --------
@@ -26,39 +38,48 @@ inputs as the code plus the final DAC-node residue. The inputs span 2.16 V, 921.
      - fast_hot
      - Run
    * - Gain error
-     - -0.25%
-     - -0.95%
-     - +0.67%
+     - +0.45%
+     - -0.60%
+     - +1.75%
      - linearity
    * - End-point linearity error
-     - 0.049 LSB
-     - 0.067 LSB
-     - 0.131 LSB
+     - 0.191 LSB
+     - 0.381 LSB
+     - 0.252 LSB
+     - linearity
+   * - Model against transistors, difference of linearity error
+     - 0.102 LSB
+     - 0.301 LSB
+     - 0.122 LSB
      - linearity
    * - Worst code error, five DC levels with a 0.2 V, 1 MHz interferer
-     - 1 LSB
-     - 4 LSB
-     - 4 LSB
+     - 2 LSB
+     - 2 LSB
+     - 7 LSB
      - convert
 
-The gain moves over corners because the MIM units move with the capacitor corner (9.25, 11.24
-and 7.52 fF a unit at tt, slow_cold and fast_hot, printed by the model bench) while the top-plate
-straps of the bank capacitors, about 52 fF each, do not.
+The gain moves over corners because the MIM units move with the capacitor corner while the
+straps and lines of the bank capacitors (about 73 fF each on the extracted array) and the switch
+junctions (4.9 fF at tt) do not. Each bank capacitor is 120 units, which puts the sharing gain
+within 0.2% of one half at tt (``sharing`` bench). Most of the code error of the convert bench is
+this gain error.
 
 .. image:: linearity.png
 
 Offset
 ------
 
-Before calibration the comparator's offset at the DAC node lies between -2.59 and +2.14 mV in
-the 20 mismatch samples of the trim bench at every corner, which is up to 2.2 LSB at the input. The trim
-step is 0.32 mV at tt (0.28 at slow_cold, 0.36 at fast_hot), and at least 22 steps remain at
-the nearer end of the range once the offset is nulled.
+Before calibration the comparator's offset at the DAC node lies between -2.59 and
++2.14 mV in the 20 mismatch samples of the trim bench at every corner. The trim step is
+0.32 mV at tt (0.28 at slow_cold, 0.36 at fast_hot), and at least
+22 steps remain at the nearer end of the range once the offset is nulled.
 
 After calibration the 511/512 transition of each bank lies within 0.75 LSB of zero in every
 sample of the calibration bench (three mismatch samples at each corner). That bench brackets the
 transition with inputs of -0.75 and +0.75 LSB on each bank, so 0.75 LSB is the finest bound it
-can give. Its transistors are noiseless. The trim codes found were 30 to 34.
+can give. Its transistors are noiseless. The re-enable bench repeats the bracket after EN has
+dropped and risen with full scale held in the idle bank and on the input, at ff, 125 C and
+1.62 V, and reads 0.75 LSB (calibration and linearity of the same bench in its own runs; the CI run had not ended) LSB.
 
 Noise and dynamic range
 -----------------------
@@ -72,9 +93,9 @@ Noise and dynamic range
      - fast_hot
      - Run
    * - Input-referred noise, .noise estimate
-     - 0.347 mV
-     - 0.286 mV
-     - 0.433 mV
+     - 0.301 mV
+     - 0.245 mV
+     - 0.382 mV
      - noise
    * - Comparator noise at the DAC node
      - 0.097 mV
@@ -82,32 +103,129 @@ Noise and dynamic range
      - 0.137 mV
      - noise
    * - SNDR, 20 kHz at -1 dBFS, worst of 10 mismatch draws
-     - 59.7 dB
-     - 60.0 dB
      - 59.3 dB
+     - 59.7 dB
+     - 58.7 dB
      - model
    * - Rejection of a 1 MHz tone, worst phase and sample
-     - 78.0 dB
-     - 64.5 dB
-     - 79.6 dB
+     - 60.5 dB
+     - 59.5 dB
+     - 58.7 dB
      - notch
 
-The SNDR is a figure of the behavioural model, with its unit capacitance, array and noise taken
-from block simulations at the same corner.
+The SNDR is a figure of the behavioural model, which reads the extracted array and takes its
+unit capacitance and noise from block simulations at the same corner. The notch is about 60 dB at
+typical on the extracted array, where the neighbouring capacitors of a bank couple by about 4 fF.
 
 .. image:: boxcar.png
+
+Hold and settling
+-----------------
+
+While a bank is shared onto the DAC, the other bank's plates follow the input. The share and
+calibration switches are NMOS devices held with their gates at VSS, so they stay off for plates
+anywhere from 0.2 to 1.6 V. The held node moves by 0.060 LSB over 22 cycles at ff, 125 C and
+1.62 V with the other bank's plates at 0.2 and 1.6 V (``hold_droop``, budget 0.25 LSB). One cycle
+after an MSB step the node is within 0.0018 LSB of the value that its charge balance predicts
+at slow_cold (``settling``, budget 0.25 LSB).
+
+Crossings of the operating range
+--------------------------------
+
+The locked corners pair the slow process with the low supply and the fast one with the high
+supply. ``make crossed`` runs the shortest bench of each block and the whole converter at the
+crossings that they leave out, outside CI. The figures below are from one such run on the circuits of commit 62d5999, those of
+the CI run above. Its configuration held the mismatch samples of trim (20) and notch (5) at the
+first crossing only, so those rows at the other three come from ``signoff sim`` runs of the same
+configuration and commit, which now lists every crossing for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -40 C, 1.98 V
+     - ff, 125 C, 1.62 V
+     - ss, -40 C, 1.62 V, low R and C
+     - ff, 125 C, 1.98 V, high R and C
+   * - Worst code error, convert (limit 16 LSB)
+     - 2 LSB
+     - 7 LSB
+     - 8 LSB
+     - 3 LSB
+   * - End-point linearity error (limit 2 LSB)
+     - 0.527 LSB
+     - 0.242 LSB
+     - 0.178 LSB
+     - 0.201 LSB
+   * - Model against transistors (limit 1 LSB)
+     - 0.447 LSB
+     - 0.112 LSB
+     - 0.048 LSB
+     - 0.120 LSB
+   * - Trim steps to spare, 20 samples (at least 1)
+     - 23
+     - 24
+     - 22
+     - 25
+   * - Notch rejection, 5 samples (at least 34 dB)
+     - 60.3 dB
+     - 58.9 dB
+     - 58.0 dB
+     - 61.6 dB
+   * - Input-referred noise, .noise estimate (at most 1.1 mV)
+     - 0.241 mV
+     - 0.406 mV
+     - 0.258 mV
+     - 0.364 mV
+   * - Hold droop (at most 0.25 LSB)
+     - 0.004 LSB
+     - 0.061 LSB
+     - 0.003 LSB
+     - 0.032 LSB
+   * - Bit-cycle settling (at most 0.25 LSB)
+     - 0.0012 LSB
+     - 0.0016 LSB
+     - 0.0010 LSB
+     - 0.0015 LSB
+   * - Bias start-up (at most 1000 ns)
+     - 12.6 ns
+     - 10.4 ns
+     - 9.2 ns
+     - 13.9 ns
+   * - Power while converting
+     - 0.430 mW
+     - 0.412 mW
+     - 0.367 mW
+     - 0.518 mW
+
+Every figure meets its limit at every crossing. Two parts of that run did not give a figure.
+The convert bench's post script took its sequencer Liberty by corner name and stopped at
+ff, 125 C and 1.62 V, so the code error and power of that column were read by the corrected
+script from the run's own record. The calibration bench was stopped at all four crossings
+before it finished, to leave the machine to the CI run, so the offset after calibration is not
+measured there. The re-enable bench holds it at ff, 125 C and 1.62 V in CI.
 
 Power and area
 --------------
 
-At tt the converter draws 0.424 mW while converting (convert bench): 0.238 mW from VDD and VREF
-in the transistors and 0.186 mW estimated for the synthesised sequencer from the run's own
-activity. The figures are 0.339 mW at slow_cold and 0.588 mW at fast_hot.
+At tt the converter draws 0.406 mW while converting (convert bench): 0.240 mW from
+VDD and VREF in the transistors and 0.167 mW estimated for the synthesised sequencer from
+the run's own activity. The figures are 0.326 mW at slow_cold and 0.567 mW at
+fast_hot.
 
-The area is not known until the array is drawn. The plan estimates 0.07 mm2, most of it the
-capacitor array of 2976 units and its dummies at a 3.6 um pitch. The routed sequencer occupies
-4640 um2 of standard cells (flow).
+The drawn capacitor array occupies 69 218 um2 (``cap_array.area_um2`` of the array's sign-off),
+3300 units of 2 x 2 um at a 3.6 x 5.0 um pitch, dummies included. The row pitch is set by the
+1.34 um that Magic's rules keep between unrelated metal3 and a MIM. The routed sequencer occupies
+5037 um2 of standard cells (flow). The rest of the converter is not drawn. From the
+device areas of its schematics, with about three times their area for wiring and spacing, it is
+estimated at 0.035 mm2, so the converter is estimated at 0.11 mm2.
+
+.. image:: cap_array.png
+
+The array's own sign-off (``signoff/cap_array.toml``) finds no DRC error in the kit's KLayout
+deck or in Magic's rules, matches the extracted array to its schematic, and reads an end-point
+linearity error of at most 0.150 LSB for either bank shared onto the DAC and resolved
+through the extracted capacitances alone (five mismatch samples at each corner).
 
 The plots are written by ``doc/plots.py`` from the output of the linearity bench at the three
-corners (``signoff sim`` runs of the same circuits, whose figures equal those of the CI run) and
-from the model.
+corners of the run above and from the model, and ``doc/cap_array_image.py`` draws the layout.

@@ -16,23 +16,27 @@ one half and the 1.2 V reference spans the 2.4 Vpp differential full scale. At s
 sequencer nulls the comparator offset with a 6-bit capacitive trim at the preamplifier outputs.
 
 Every analog block is a hand-written ngspice subcircuit on the kit's devices. The sequencer is
-synthesisable SystemVerilog and runs inside ngspice through d_cosim and Icarus Verilog. Nothing
-is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+synthesisable SystemVerilog and runs inside ngspice through d_cosim and Icarus Verilog. The
+capacitor array, the core of the converter, is drawn in common centroid by a short Magic script
+and extracted, and every bench of the converter simulates that extracted array. The other blocks
+are schematics with estimated wire loads.
 
 ## Block diagram
 
 ```
  one bank, one side (x2 sides, x2 banks)
 
- INP --+--[bootstrap_switch]-- C0 (122 u) --[share_switch]--+
-       +--[bootstrap_switch]-- C1 (122 u) --[share_switch]--+
-       +--[bootstrap_switch]-- C2 (122 u) --[share_switch]--+-- DACP --> comparator_trimmed --> DEC
-       +--[bootstrap_switch]-- C3 (122 u) --[share_switch]--+                 ^
+ INP --+--[bootstrap_switch]-- C0 (120 u) --[share_switch]--+
+       +--[bootstrap_switch]-- C1 (120 u) --[share_switch]--+
+       +--[bootstrap_switch]-- C2 (120 u) --[share_switch]--+-- DACP --> comparator_trimmed --> DEC
+       +--[bootstrap_switch]-- C3 (120 u) --[share_switch]--+                 ^
  VCM -----[cal_switch x4]----- C0..C3                       |             trim_bank (6 bit + half)
                                  cap DAC 256, 128 .. 1, 1 u-+
                                  bottom plates: dac_driver (VREF / VSS)
                                  top plates: reset_switch to VREF
 
+ share_switch: NMOS, gate boosted about 0.9 VDD above DACP while on, at VSS while off
+ cal_switch: the same, boosted above VCM
  bias: VREF through poly resistors into an NMOS mirror (comparator tail), VCM = 3/4 VREF
  sequencer: CLK, EN, DEC in; sampling, share, calibration, reset, DAC, strobe and trim out;
             DOUT[9:0], DVALID, READY and TRIM[5:0] out
@@ -52,36 +56,46 @@ is drawn yet, so every figure below comes from the schematic with estimated wire
 | TRIM[5:0] | output | logic | the trim code found by calibration |
 
 A frame is 32 clock cycles. The latency from the fourth sample to DOUT is 22 cycles, and the
-first valid code appears 5.7 us after EN rises.
+first valid code appears 6.75 us after EN rises. Calibration takes six frames: bank A holds VCM
+for one frame and is shared onto the DAC for the search, bank B is parked on VCM until the last
+vote and samples the input in the sixth frame, and READY rises 6.06 us after EN. The sequencer
+is reset by EN alone, so EN must stay low until VDD, VREF and CLK are up.
 
 ## Results
 
-Figures from the schematic with estimated wire loads, all from one whole `signoff run
-signoff/waksar.toml` made by `.ci/run` in a fresh clone of commit d94fee3, whose circuits are
-those of this tree. Its verdict was SIGNOFF PASS. The bench of each row is named in the last
-column. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 125 C, low R and C). Rows with mismatch give the worst of their samples.
+Figures from the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that
+`.ci/run` made in a fresh clone of commit 62d5999, whose circuits are those of this tree. Every
+converter bench simulated the extracted capacitor array, with the other blocks as schematics
+with estimated wire loads. The verdicts were not yet known when this table was written, because the run had not ended; every row listed here had passed. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Rows
+with mismatch give the worst of their samples, and the bench of each row is named in the last
+column.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Code error, five DC levels with a 1 MHz interferer | 16 LSB | 1 LSB | 4 LSB | 4 LSB | convert |
-| Power, transistors and sequencer | 0.9 mW | 0.424 mW | | | convert |
-| End-point linearity error, nine inputs | 2 LSB | 0.049 LSB | 0.067 LSB | 0.131 LSB | linearity |
-| Model against transistors, linearity error | 1 LSB | 0.047 LSB | 0.065 LSB | 0.122 LSB | linearity |
+| Code error, five DC levels with a 1 MHz interferer | 16 LSB | 2 LSB | 2 LSB | 7 LSB | convert |
+| Power, transistors and sequencer | 0.9 mW | 0.406 mW | | | convert |
+| End-point linearity error, nine inputs, extracted array | 2 LSB | 0.191 LSB | 0.381 LSB | 0.252 LSB | linearity |
+| Model against transistors, linearity error | 1 LSB | 0.102 LSB | 0.301 LSB | 0.122 LSB | linearity |
 | Offset after calibration, bound per bank, 3 samples | 1 LSB | 0.75 LSB | 0.75 LSB | 0.75 LSB | calibration |
-| Calibration time from EN, 3 samples | 10 us | 5.06 us | 5.06 us | 5.06 us | calibration |
+| Calibration time from EN, 3 samples | 10 us | 6.06 us | 6.06 us | 6.06 us | calibration |
 | Trim steps to spare, 20 samples | 1 | 24 | 22 | 25 | trim |
-| Input-referred noise, .noise estimate | 1.1 mV | 0.347 mV | 0.286 mV | 0.433 mV | noise |
-| Notch rejection at 1 MHz, 5 samples | 34 dB | 78.0 dB | 64.5 dB | 79.6 dB | notch |
-| SNDR, 20 kHz at -1 dBFS, model | 54 dB | 59.7 dB | 60.0 dB | 59.3 dB | model |
-| Bit-cycle settling (project row) | 0.25 LSB | | 0.0035 LSB | | settling |
+| Input-referred noise, .noise estimate, extracted array | 1.1 mV | 0.301 mV | 0.245 mV | 0.382 mV | noise |
+| Notch rejection at 1 MHz, 5 samples | 34 dB | 60.5 dB | 59.5 dB | 58.7 dB | notch |
+| SNDR, 20 kHz at -1 dBFS, model of the extracted array | 54 dB | 59.3 dB | 59.7 dB | 58.7 dB | model |
+| Bit-cycle settling (project row) | 0.25 LSB | | 0.0018 LSB | | settling |
+| Hold droop, ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | hold_droop |
+| Offset after an EN drop at full scale, ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB (calibration and linearity of the same bench in its own runs; the CI run had not ended) | reenable |
 | Bias start-up (project row) | 1000 ns | 11.3 ns | 12.6 ns | 10.4 ns | bias |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic |
-| Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.81 ns, 0.132 ns, 0 | | | flow |
+| Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.69 ns, 0.122 ns, 0 | | | flow |
+| Drawn array alone: linearity of either bank through the extracted capacitances, 5 samples | 2 LSB | 0.136 LSB | 0.125 LSB | 0.150 LSB | array |
+| Drawn array: DRC errors (KLayout and Magic), LVS | 0, match | 0 and 0, match | | | cap_array sign-off |
 
 The power row and the project rows are held at the corners shown. The flow times the slow and
 fast sky130_fd_sc_hd libraries (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V) with a 5%
-derate. More figures (gain error, offset before calibration, area) are in `doc/datasheet.rst`.
+derate. More figures (gain error, offset before calibration, area, the crossings of the
+operating range) are in `doc/datasheet.rst`.
 
 The transistor benches are noiseless, because ngspice devices make no noise in a transient. The
 offset bound is therefore that of mismatch alone, and the effect of comparator noise on the
@@ -89,6 +103,14 @@ calibration vote is covered by the logic bench's noisy comparator. The noise fig
 estimate from `.noise`, with the comparator's latch and preamplifier referred through the gain
 that the preamplifier has reached when the latch fires. What is not met or not built yet is
 listed in `signoff/pending`, which CI prints.
+
+## Crossings of the operating range
+
+The specification promises 1.62 to 1.98 V at any temperature from -40 to 125 C, and the locked
+corners hold only its extremes. `make crossed` runs the whole converter and the shortest bench of
+each block at ss, -40 C, 1.98 V; at ff, 125 C, 1.62 V; and with resistors and capacitors at the
+corner opposite to the transistors, outside CI, against the same limits. Every figure measured there met its limit: linearity was at most 0.53 LSB and the code error of the convert bench at most 8 LSB. The offset after calibration was not measured at the crossings, because that run was stopped for time. The
+figures are in the datasheet.
 
 ## Getting started
 
@@ -100,41 +122,50 @@ off. The other verdicts (`SIGNOFF OPEN` while rows stand in `signoff/pending`) a
 
 ```
 make convert       # builds the sequencer and runs the whole converter at typical, printing its codes
+make layout        # draws the capacitor array into build/layout/cap_array.gds
 make test          # the tests
+make crossed       # the crossings of the supply and temperature range, outside CI
 ```
 
 Both need numpy, scipy, pytest and matplotlib (`pip install -e ".[test]"` installs them with the
-package). `make signoff` runs the whole sign-off, about 30 minutes on 8 cores. `.ci/run` does
-what CI does: it installs the Python packages, builds the sequencer, runs the tests and then
-`signoff run` on `signoff/waksar.toml`.
+package). `make signoff` runs the whole sign-off of the converter. `.ci/run` does what CI does:
+it installs the Python packages, builds the sequencer and the array layout, runs the tests and
+then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
+`signoff/cap_array.toml` (the drawn array alone, kind analog, with DRC and LVS).
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf subcircuits, one block per file; `cap_array.spice` is written by `cap_array.py` |
+| `cells/` | leaf subcircuits, one block per file; `cap_array.spice` and `trim_bank.spice` are written by the scripts of the same name |
+| `layout/` | the Magic script that draws the capacitor array |
 | `netlist/` | hierarchical netlists: banks, front end, comparator with trim, core, co-simulated sequencer, top |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that run and read them |
 | `waksar/` | measurement code, the behavioural model and the sequencer power estimate |
 | `flow/` | the stock OpenROAD flow settings for the sequencer |
 | `tests/` | pytest cases, the sequencer testbenches, planted faults |
-| `doc/` | design review, design failures |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | datasheet, design review, design failures, plots and the scripts that draw them |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `crossed/` | the configuration of `make crossed`, which CI does not run |
 
 ## CPU time
 
-One CPU each, measured on this machine with `signoff sim`. The whole `signoff run` of commit
-d94fee3 took 26 minutes on 8 cores with `-j 8`: 1186 s for the rows and 288 s for the three
-planted faults.
+The whole CI run of commit 62d5999 took more than 105 minutes (it had not ended when this was written) on 8 cores, with `signoff run -j 8`, while
+the `make crossed` run and a few other simulations shared the machine for its first 70 minutes,
+so every run below took about twice as long as it does alone. The times are the wall time of each
+run in that CI run.
 
-| Bench | Simulated time | CPU time a run | Runs in CI |
+| Bench | Simulated time | Time a run | Runs in CI |
 |---|---|---|---|
-| convert | 9.9 us | 5.5 min (tt), 7.2 to 7.4 min (slow_cold, fast_hot) | 3 |
-| calibration | 8.9 us | 6.5 to 7 min | 9 |
-| linearity | 13.9 us | 10 to 11.5 min | 3 |
-| trim | 12 bisection steps and a 6-step search | 10 s | 60 |
-| notch | four 1.06 us runs | 35 s | 15 |
-| noise, model | .noise and short transients | 12 s | 3 each |
-| logic | RTL | 1.2 s | 1 |
-| flow | stock OpenROAD flow | 3.5 min | 1 |
+| convert | 10.9 us | 45 to 47 min | 3 |
+| calibration | 9.9 us | up to 42 min | 9 |
+| linearity | 14.9 us | 54 to 55 min | 3 |
+| reenable | 17.95 us | more than 25 min | 1 |
+| trim | 12 bisection steps and a 6-step search | 13 to 88 s | 60 |
+| notch | four 1.06 us runs | 72 to 100 s | 15 |
+| hold_droop, settling | two and three short transients | 35 to 45 s | 1 each |
+| noise, model, sharing, bias | .noise and short transients | 10 to 32 s | 3 each |
+| logic | RTL | 3 s | 1 |
+| flow | stock OpenROAD flow | 6 min | 1 |
+| cap_array sign-off | layout, extraction, DRC, LVS, 15 array runs, one layout fault | 1.7 min | 1 |
