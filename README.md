@@ -85,7 +85,7 @@ column.
 | SNDR, 20 kHz at -1 dBFS, model of the extracted array | 54 dB | 59.3 dB | 59.7 dB | 58.7 dB | model |
 | Bit-cycle settling (project row) | 0.25 LSB | | 0.0018 LSB | | settling |
 | Hold droop, ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | hold_droop |
-| Offset after an EN drop at full scale, ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB (calibration and linearity of the same bench in its own runs; the CI run had not ended) | reenable |
+| Offset after an EN drop at full scale, ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB (a signoff sim run of the same sequencer and bench; the CI run had not ended) | reenable |
 | Bias start-up (project row) | 1000 ns | 11.3 ns | 12.6 ns | 10.4 ns | bias |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic |
 | Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.69 ns, 0.122 ns, 0 | | | flow |
