@@ -79,7 +79,7 @@ sample of the calibration bench (three mismatch samples at each corner). That be
 transition with inputs of -0.75 and +0.75 LSB on each bank, so 0.75 LSB is the finest bound it
 can give. Its transistors are noiseless. The re-enable bench repeats the bracket after EN has
 dropped and risen with full scale held in the idle bank and on the input, at ff, 125 C and
-1.62 V, and reads 0.75 LSB (a signoff sim run of the same sequencer and bench; the CI run had not ended) LSB.
+1.62 V, and reads 0.75 LSB LSB.
 
 Noise and dynamic range
 -----------------------

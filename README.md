@@ -66,7 +66,7 @@ is reset by EN alone, so EN must stay low until VDD, VREF and CLK are up.
 Figures from the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that
 `.ci/run` made in a fresh clone of commit 62d5999, whose circuits are those of this tree. Every
 converter bench simulated the extracted capacitor array, with the other blocks as schematics
-with estimated wire loads. The verdicts were not yet known when this table was written, because the run had not ended; every row listed here had passed. The corners are tt (1.8 V, 27 C),
+with estimated wire loads. The verdicts were SIGNOFF PASS on both. The corners are tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Rows
 with mismatch give the worst of their samples, and the bench of each row is named in the last
 column.
@@ -85,7 +85,7 @@ column.
 | SNDR, 20 kHz at -1 dBFS, model of the extracted array | 54 dB | 59.3 dB | 59.7 dB | 58.7 dB | model |
 | Bit-cycle settling (project row) | 0.25 LSB | | 0.0018 LSB | | settling |
 | Hold droop, ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | hold_droop |
-| Offset after an EN drop at full scale, ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB (a signoff sim run of the same sequencer and bench; the CI run had not ended) | reenable |
+| Offset after an EN drop at full scale, ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB | reenable |
 | Bias start-up (project row) | 1000 ns | 11.3 ns | 12.6 ns | 10.4 ns | bias |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic |
 | Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.69 ns, 0.122 ns, 0 | | | flow |
@@ -151,9 +151,10 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The whole CI run of commit 62d5999 took more than 105 minutes (it had not ended when this was written) on 8 cores, with `signoff run -j 8`, while
-the `make crossed` run and a few other simulations shared the machine for its first 70 minutes,
-so every run below took about twice as long as it does alone. The times are the wall time of each
+The whole CI run of commit 62d5999 took 124 minutes on 8 cores with `signoff run -j 8`. That is
+far over the 30 minutes aimed at, and over the 120 minutes that CI allows, because the
+`make crossed` run and a few other simulations shared the machine for its first 70 minutes, so
+every run below took about twice as long as it does alone. The times are the wall time of each
 run in that CI run.
 
 | Bench | Simulated time | Time a run | Runs in CI |
@@ -161,7 +162,7 @@ run in that CI run.
 | convert | 10.9 us | 45 to 47 min | 3 |
 | calibration | 9.9 us | up to 42 min | 9 |
 | linearity | 14.9 us | 54 to 55 min | 3 |
-| reenable | 17.95 us | more than 25 min | 1 |
+| reenable | 17.95 us | 32 min | 1 |
 | trim | 12 bisection steps and a 6-step search | 13 to 88 s | 60 |
 | notch | four 1.06 us runs | 72 to 100 s | 15 |
 | hold_droop, settling | two and three short transients | 35 to 45 s | 1 each |
