@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, offset_figures, valid_codes
+from waksar.measure import RecordError, print_offset_report, valid_codes
 
 # two full-scale codes before EN fell, then bank and input level, in LSB, after the new search
 FULL_SCALE_CODES = 2
@@ -16,14 +16,7 @@ def main():
     _, codes = valid_codes(record, FULL_SCALE_CODES + len(CONVERSIONS), float(os.environ["SIGNOFF_VDD"]) / 2)
 
     print(f"full scale before EN fell: {[code for _, code in codes[:FULL_SCALE_CODES]]}", file=sys.stderr)
-    conversions = [(bank, level, code) for (bank, level), (_, code) in zip(CONVERSIONS, codes[FULL_SCALE_CODES:])]
-    for bank, level, code in conversions:
-        print(f"bank {bank}: {level:+.2f} LSB -> {code}", file=sys.stderr)
-
-    for index, (_, code) in enumerate(codes):
-        print(f"code_{index} = {code}")
-    for name, value in offset_figures(conversions).items():
-        print(f"{name} = {value}")
+    print_offset_report(codes, CONVERSIONS, first=FULL_SCALE_CODES)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Measurements on converter records: codes, linearity, spectra and offset."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -185,3 +186,17 @@ def offset_figures(conversions):
     figures = {f"offset_bank_{bank}_lsb": bound for bank, bound in bounds.items()}
     figures["offset_lsb"] = max(bounds.values())
     return figures
+
+
+def print_offset_report(codes, levels, first=0):
+    """Print every code and the offset figures of a bracket as the benches print them.
+
+    `codes` holds (time, code) pairs, and `levels` the (bank, input in LSB) of codes[first:].
+    """
+    conversions = [(bank, level, code) for (bank, level), (_, code) in zip(levels, codes[first:])]
+    for bank, level, code in conversions:
+        print(f"bank {bank}: {level:+.2f} LSB -> {code}", file=sys.stderr)
+    for index, (_, code) in enumerate(codes):
+        print(f"code_{index} = {code}")
+    for name, value in offset_figures(conversions).items():
+        print(f"{name} = {value}")
