@@ -20,6 +20,7 @@ def main():
 
     # block runs at this corner
     unit_ff = model.unit_capacitance_ff(folder, header)
+    _, unit_sigma = model.unit_matching(folder, header)
     array = model.read_array(Path(netlist).read_text())
     noise = measure_noise(folder, header, netlist, ROOT, vdd, temperature)
     values = dict(vref=float(os.environ["SIGNOFF_VREF"]),
@@ -29,7 +30,7 @@ def main():
     # a tone near 20 kHz at -1 dBFS over seeded capacitor mismatch
     sndr = {}
     for seed in MISMATCH_SEEDS:
-        sndr[f"seed {seed}"], tone = model.sine_sndr(array.parameters(unit_ff, seed=seed, **values), seed=seed)
+        sndr[f"seed {seed}"], tone = model.sine_sndr(array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma, **values), seed=seed)
     nominal, _ = model.sine_sndr(array.parameters(unit_ff, **values))
     name, value = worst(sndr, larger_is_worse=False)
     print(f"worst SNDR at {name}, tone {tone:.0f} Hz", file=sys.stderr)
@@ -37,6 +38,7 @@ def main():
     print(f"sndr_db = {value:.3f}")
     print(f"sndr_nominal_db = {nominal:.3f}")
     print(f"unit_ff = {unit_ff:.4f}")
+    print(f"unit_sigma_pct = {100 * unit_sigma:.4f}")
     print(f"comparator_node_mv = {noise['comparator_node_mv']:.4f}")
     print(f"sampling_input_mv = {noise['sampling_input_mv']:.4f}")
 

@@ -7,17 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from .measure import code_with_residue, sndr_db
-from .ngspice import SimulationError, run
+from .ngspice import SimulationError, mismatch_header, run
 
 UNIT_FF = 9.25
 BANK_UNITS = 120
 DAC_UNITS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
-
-# The kit's MIM matching: sigma of C is 0.47% um over the square root of the drawn area plus
-# its edge allowance, about 0.22% for a 2 x 2 um unit.
-MIM_MATCHING_UM = 4.7e-3
-UNIT_EDGE_UM = 0.15
-UNIT_SIGMA = MIM_MATCHING_UM / (2.0 + UNIT_EDGE_UM)
 
 
 # every net of cap_array; ground stands for vss and the substrate
@@ -120,15 +114,17 @@ class Array:
         return np.array([[self.units.get((f"t{name}{side}{index}", GROUND), 0) for index in range(4)]
                          for name in "ab"])
 
-    def parameters(self, unit_ff, seed=None, **values):
-        """Model parameters with each unit drawn at the kit's matching, or nominal without a seed."""
+    def parameters(self, unit_ff, seed=None, unit_sigma=None, **values):
+        """Model parameters with each unit drawn with relative spread `unit_sigma`, or nominal without a seed."""
+        if seed is not None and unit_sigma is None:
+            raise ValueError("a mismatch draw needs the unit's sigma")
         rng = np.random.default_rng(seed) if seed is not None else None
 
         def capacitance(units):
             units = np.asarray(units, dtype=float)
             if rng is None:
                 return units * unit_ff
-            return unit_ff * (units + rng.normal(0, UNIT_SIGMA, units.shape) * np.sqrt(units))
+            return unit_ff * (units + rng.normal(0, unit_sigma, units.shape) * np.sqrt(units))
 
         expected = {(f"dac{side}", f"b{side}{bit}") for side in "pn" for bit in BIT_NAMES}
         expected |= {(f"t{name}{side}{index}", GROUND) for side in "pn" for name in "ab" for index in range(4)}
@@ -315,6 +311,34 @@ echo "unit_ff = $&unit"
     if not 1.0 < figures.get("unit_ff", 0.0) < 100.0:
         raise SimulationError(f"{deck}: no plausible unit capacitance")
     return figures["unit_ff"]
+
+
+def unit_matching(folder, header, count=1000, seed=1):
+    """Mean in fF and relative sigma of `count` separate MIM units, each with its own mismatch draw."""
+    mismatched = mismatch_header(header, folder, seed)
+    units = "\n".join(f"Vdrive{k} plate{k} 0 dc 0 ac 1\nXunit{k} plate{k} 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+                      for k in range(count))
+    readings = "\n".join(f"let unit = abs(imag(i(vdrive{k}))) / (2 * pi * 1e6) * 1e15\necho \"unit{k} = $&unit\""
+                         for k in range(count))
+    deck = Path(folder) / "model_matching.sp"
+    deck.write_text(f"""* separate MIM units with the kit's mismatch
+.include {mismatched}
+{units}
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+{readings}
+.endc
+.end
+""")
+    figures = run(deck)
+    values = np.array([figures.get(f"unit{k}", np.nan) for k in range(count)])
+    if np.isnan(values).any() or not 1.0 < values.mean() < 100.0:
+        raise SimulationError(f"{deck}: not every unit was read")
+    sigma = values.std(ddof=1) / values.mean()
+    if not 0 < sigma < 0.05:
+        raise SimulationError(f"{deck}: unit spread {sigma:.2e} shows no mismatch acting")
+    return float(values.mean()), float(sigma)
 
 
 MATRIX_FREQUENCY = 1e6

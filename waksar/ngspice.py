@@ -21,6 +21,18 @@ def signoff_includes():
         raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
 
 
+def mismatch_header(header, folder, seed):
+    """A copy of the corner's header with the kit's device mismatch on, drawn from `seed`."""
+    text = Path(header).read_text()
+    switched, switches = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", ".param MC_MM_SWITCH=1", text)
+    seeded, seeds = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$", f".option seed={int(seed)}", switched)
+    if switches != 1 or seeds != 1:
+        raise SimulationError(f"{header}: no single mismatch switch and seed line to set")
+    copy = Path(folder) / f"header_seed{int(seed)}.spice"
+    copy.write_text(seeded)
+    return copy
+
+
 def inline_project(text: str, root: Path) -> str:
     """Inline every `.include $ROOT/...` of a deck, with $ROOT set, as signoff does for decks."""
     lines = []
