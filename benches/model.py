@@ -1,16 +1,19 @@
-"""SNDR of the model at one corner, with its parameters from this corner's block simulations."""
+"""SNDR and calibrated offset of the model at one corner, with its parameters from this corner's block simulations."""
 
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from waksar import model
-from waksar.measure import worst
+from waksar.measure import LSB_NODE, worst
 from waksar.ngspice import SimulationError, signoff_includes
 from waksar.noise import measure as measure_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 MISMATCH_SEEDS = range(1, 11)
+CALIBRATION_TRIALS = 200
 
 
 def main():
@@ -23,20 +26,41 @@ def main():
     _, unit_sigma = model.unit_matching(folder, header)
     array = model.read_array(Path(netlist).read_text())
     noise = measure_noise(folder, header, netlist, ROOT, vdd, temperature)
-    values = dict(vref=float(os.environ["SIGNOFF_VREF"]),
-                  comparator_noise_v=1e-3 * noise["comparator_node_mv"],
-                  input_noise_v=1e-3 * noise["sampling_input_mv"])
+    comparator_noise_v = 1e-3 * noise["comparator_node_mv"]
+    input_noise_v = 1e-3 * noise["sampling_input_mv"]
+    values = dict(vref=float(os.environ["SIGNOFF_VREF"]), comparator_noise_v=comparator_noise_v,
+                  input_noise_v=input_noise_v)
 
-    # a tone near 20 kHz at -1 dBFS over seeded capacitor mismatch
+    # start-up search on the trim bench's comparator of each mismatch seed
+    before, after, offsets = {}, [], {}
+    for seed in MISMATCH_SEEDS:
+        trim = model.measured_trim(folder, header, netlist, ROOT, seed)
+        code = model.calibrate(trim)
+        residuals = model.calibration_trials(trim, comparator_noise_v, input_noise_v / 2, CALIBRATION_TRIALS, seed)
+        before[seed] = trim.offset_v / LSB_NODE
+        after.append(residuals)
+        offsets[seed] = -trim.flip(code)
+        print(f"seed {seed}: offset {before[seed]:+.2f} LSB, step {trim.step_v * 1e3:.3f} mV, "
+              f"half {trim.half_v * 1e3:.3f} mV, noiseless code {code}, "
+              f"after {residuals.mean():+.3f} +- {residuals.std():.3f} LSB", file=sys.stderr)
+    after = np.concatenate(after)
+
+    # a tone near 20 kHz at -1 dBFS over seeded capacitor mismatch, each seed with its calibrated offset
     sndr = {}
     for seed in MISMATCH_SEEDS:
-        sndr[f"seed {seed}"], tone = model.sine_sndr(array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma, **values), seed=seed)
+        parameters = array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma, comparator_offset_v=offsets[seed],
+                                      **values)
+        sndr[f"seed {seed}"], tone = model.sine_sndr(parameters, seed=seed)
     nominal, _ = model.sine_sndr(array.parameters(unit_ff, **values))
     name, value = worst(sndr, larger_is_worse=False)
     print(f"worst SNDR at {name}, tone {tone:.0f} Hz", file=sys.stderr)
 
     print(f"sndr_db = {value:.3f}")
     print(f"sndr_nominal_db = {nominal:.3f}")
+    print(f"calibrated_offset_mean_lsb = {after.mean():.4f}")
+    print(f"calibrated_offset_sigma_lsb = {after.std():.4f}")
+    print(f"calibrated_offset_worst_lsb = {np.max(np.abs(after)):.4f}")
+    print(f"uncalibrated_offset_worst_lsb = {max(abs(value) for value in before.values()):.3f}")
     print(f"unit_ff = {unit_ff:.4f}")
     print(f"unit_sigma_pct = {100 * unit_sigma:.4f}")
     print(f"comparator_node_mv = {noise['comparator_node_mv']:.4f}")

@@ -37,10 +37,15 @@ Vhalf half 0 {vdd*halfon}
 set num_threads=1
 save v(dec) v(vdd)
 
-* input that flips dec, at codes 16 and 47
-foreach code 16 47
-  alterparam tcode=$code
-  alterparam halfon=0
+* input that flips dec, at codes 16 and 47, and at 16 with the half step on (point 116)
+foreach point 16 47 116
+  if $point = 116
+    alterparam tcode=16
+    alterparam halfon=1
+  else
+    alterparam tcode=$point
+    alterparam halfon=0
+  end
   set low = -0.032
   set high = 0.032
   repeat 12
@@ -59,7 +64,7 @@ foreach code 16 47
     destroy all
   end
   let flip = ($low + $high)/2
-  set flip_$code = "$&flip"
+  set flip_$point = "$&flip"
 end
 
 * search as the sequencer does it, half step on, zero input
@@ -82,6 +87,7 @@ end
 
 * figures
 let step_mv = 1000*($flip_16 - $flip_47)/31
+let half_mv = 1000*($flip_116 - $flip_16)
 let offset_mv = 1000*($flip_16 + $flip_47)/2
 let spare_steps = code
 if 63 - code < spare_steps
@@ -91,6 +97,7 @@ let null_code = code
 let range_mv = 31.5*step_mv
 echo "offset_mv = $&offset_mv"
 echo "step_mv = $&step_mv"
+echo "half_mv = $&half_mv"
 echo "range_mv = $&range_mv"
 echo "null_code = $&null_code"
 echo "spare_steps = $&spare_steps"

@@ -6,12 +6,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import code_with_residue, sndr_db
-from .ngspice import SimulationError, mismatch_header, run
+from .measure import LSB_NODE, code_with_residue, sndr_db
+from .ngspice import SimulationError, inline_project, mismatch_header, run
 
 UNIT_FF = 9.25
 BANK_UNITS = 120
 DAC_UNITS = [256, 128, 64, 32, 16, 8, 4, 2, 1]
+
+# start-up search of the sequencer
+TRIM_BITS = 6
+MID_TRIM = 31.5
+VOTES = 16
+MAJORITY = 9
 
 
 # every net of cap_array; ground stands for vss and the substrate
@@ -402,3 +408,62 @@ def array_capacitances(folder, header, netlist):
         for column in range(row + 1, len(names)):
             pairs[(first, names[column])] = matrix[row, column]
     return pairs
+
+
+@dataclass
+class Trim:
+    """Flip point of the trimmed comparator in V at the DAC node, as the trim bench measures it."""
+    offset_v: float
+    step_v: float
+    half_v: float
+
+    def flip(self, code, half=False):
+        return self.offset_v - (code - MID_TRIM) * self.step_v + (self.half_v if half else 0.0)
+
+
+def calibrate(trim, comparator_noise_v=0.0, held_noise_v=0.0, rng=None):
+    """Trim code at the end of the start-up search, with both inputs at common mode.
+
+    Each step sets the next bit, waits out its settling cycles (taken as settled here) and keeps
+    the bit when at least MAJORITY of VOTES decisions read below zero. The half step is on
+    throughout, so the search rounds rather than truncates. The sampled noise of the calibration
+    bank is held through the whole search, so it enters once, as an offset.
+    """
+    noisy = rng is not None
+    held = rng.normal(0, held_noise_v) if noisy and held_noise_v > 0 else 0.0
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code | 1 << bit
+        difference = np.full(VOTES, held - trim.flip(trial, half=True))
+        if noisy and comparator_noise_v > 0:
+            difference += rng.normal(0, comparator_noise_v, VOTES)
+        if np.count_nonzero(difference <= 0) >= MAJORITY:
+            code = trial
+    return code
+
+
+def residual_offset_lsb(trim, code):
+    """Offset left at the comparator after calibration, in LSB at the input."""
+    return trim.flip(code) / LSB_NODE
+
+
+def calibration_trials(trim, comparator_noise_v, held_noise_v, trials, seed):
+    """Residual offsets in LSB of `trials` noisy searches on one comparator."""
+    rng = np.random.default_rng(seed)
+    return np.array([residual_offset_lsb(trim, calibrate(trim, comparator_noise_v, held_noise_v, rng))
+                     for _ in range(trials)])
+
+
+def measured_trim(folder, header, netlist, root, seed):
+    """Offset, trim step and half step of the trim bench at this corner and mismatch seed."""
+    mismatched = mismatch_header(header, folder, seed)
+    title, body = inline_project((Path(root) / "benches" / "trim.sp").read_text(), root).split("\n", 1)
+    deck = Path(folder) / f"model_trim_seed{seed}.sp"
+    deck.write_text(f"{title}\n.include {mismatched}\n.include {netlist}\n{body}\n")
+    figures = run(deck)
+    missing = {"offset_mv", "step_mv", "half_mv"} - figures.keys()
+    if missing:
+        raise SimulationError(f"{deck}: no {', '.join(sorted(missing))}")
+    if not 0 < figures["step_mv"] < 2 or not 0 < figures["half_mv"] < figures["step_mv"]:
+        raise SimulationError(f"{deck}: trim step {figures['step_mv']} mV, half step {figures['half_mv']} mV")
+    return Trim(1e-3 * figures["offset_mv"], 1e-3 * figures["step_mv"], 1e-3 * figures["half_mv"])
