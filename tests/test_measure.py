@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from waksar import measure
 from waksar.measure import LSB_INPUT, LSB_NODE, RecordError
+
+CASES = Path(__file__).resolve().parent / "cases"
+RECORDS = CASES / "measure"
 
 
 def test_ideal_ramp_has_zero_dnl():
@@ -54,36 +59,25 @@ def test_worst_of_nothing_fails():
         measure.worst({})
 
 
-def write_record(path, rows):
-    path.write_text("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
-
-
-def test_record_reads_back(tmp_path):
-    record = tmp_path / "run.txt"
-    write_record(record, [[0, 0.1, 0, 1.8], [1e-9, 0.2, 1e-9, 0.0]])
-    table = measure.read_table(record, ["a", "b"])
+def test_record_reads_back():
+    table = measure.read_table(RECORDS / "two_vectors.txt", ["a", "b"])
     assert table["a"].tolist() == [0.1, 0.2]
     assert table["b"].tolist() == [1.8, 0.0]
 
 
-def test_missing_record_fails(tmp_path):
+def test_missing_record_fails():
     with pytest.raises(RecordError):
-        measure.read_table(tmp_path / "absent.txt", ["a"])
+        measure.read_table(RECORDS / "absent.txt", ["a"])
 
 
-def test_truncated_record_fails(tmp_path):
-    record = tmp_path / "run.txt"
-    write_record(record, [[0, 0.1, 0, 1.8], [1e-9, 0.2, 1e-9, 0.0]])
-    record.write_text(record.read_text() + "2e-09 0.3 2e-09\n")
+def test_truncated_record_fails():
     with pytest.raises(RecordError):
-        measure.read_table(record, ["a", "b"])
+        measure.read_table(RECORDS / "two_vectors_truncated.txt", ["a", "b"])
 
 
-def test_garbled_record_fails(tmp_path):
-    record = tmp_path / "run.txt"
-    record.write_text("0 0.1\n1e-9 nonsense\n")
+def test_garbled_record_fails():
     with pytest.raises(RecordError):
-        measure.read_table(record, ["a"])
+        measure.read_table(RECORDS / "garbled.txt", ["a"])
 
 
 def test_codes_are_read_msb_first_while_valid():
@@ -158,25 +152,20 @@ def test_offset_figures_take_the_worse_bank_and_fail_without_a_bracket():
         measure.offset_figures([("b", -0.75, 512), ("b", 0.75, 512), ("a", -0.75, 511), ("a", 0.75, 512)])
 
 
-def test_project_includes_are_inlined_with_the_root(tmp_path):
+def test_project_includes_are_inlined_with_the_root():
     from waksar.ngspice import inline_project
 
-    (tmp_path / "netlist").mkdir()
-    (tmp_path / "netlist" / "inner.spice").write_text(".model seq d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
-    deck = "title\n.include $ROOT/netlist/inner.spice\n.include /elsewhere/models.spice\n"
-    text = inline_project(deck, tmp_path)
-    assert f'sim_args=["{tmp_path}/build/x.vvp"]' in text
+    root = CASES / "ngspice"
+    text = inline_project((root / "deck.sp").read_text(), root)
+    assert f'sim_args=["{root}/build/x.vvp"]' in text
     assert ".include /elsewhere/models.spice" in text
     assert "$ROOT" not in text
 
 
-def test_valid_codes_count_must_match(tmp_path):
-    record = tmp_path / "run.txt"
-    row = lambda time, valid, code: [time, valid] + sum(
-        ([time, 1.8 * ((code >> bit) & 1)] for bit in range(9, -1, -1)), [])
-    rows = [row(0, 0, 0), row(1, 1.8, 700), row(2, 1.8, 700), row(3, 0, 0)]
-    write_record(record, rows)
+def test_valid_codes_count_must_match():
+    record = RECORDS / "one_code.txt"
     _, codes = measure.valid_codes(record, 1, 0.9)
     assert [code for _, code in codes] == [700]
     with pytest.raises(RecordError):
         measure.valid_codes(record, 2, 0.9)
+

@@ -8,24 +8,15 @@ from waksar.measure import LSB_INPUT
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SMALL_ARRAY = """* two units of a bank and a short DAC, as Magic extracts them
-.subckt cap_array tap0 dacp bp8 bpd vss
-X0 tap0 vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X1 tap0 vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X2 dacp bp8 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X3 dacp bpd sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-Cw0 tap0 vss 4e-14
-Cw1 dacp untied_substrate 80f
-Cw2 tap0 dacp 1.5e-15
-Cw3 bp8 dacp 0.9f
-Rfloat0 untied_substrate 0 1e15
-Rsubstrate untied_substrate 0 1m
-.ends cap_array
-"""
+ARRAYS = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def read_case(name):
+    return model.read_array((ARRAYS / name).read_text())
 
 
 def test_array_is_read_from_its_extraction():
-    array = model.read_array(SMALL_ARRAY)
+    array = read_case("small_array.spice")
     assert array.bank("p")[0].tolist() == [2, 0, 0, 0]
     assert array.dac("p").tolist() == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
     assert array.parasitics[("vss", "tap0")] == pytest.approx(40.0)
@@ -43,13 +34,11 @@ def test_schematic_array_has_its_units_and_no_wires():
 
 def test_netlist_without_the_array_fails():
     with pytest.raises(ValueError):
-        model.read_array(".subckt other a b\n.ends\n")
+        read_case("other_subckt.spice")
 
 
 def test_floating_metal_is_folded_into_the_ports_it_couples():
-    floating = SMALL_ARRAY.replace("Cw2 tap0 dacp 1.5e-15", "Cw2 tap0 plate_7 2f\nCw4 plate_7 vss 2f\n"
-                                   "X4 plate_7 plate_7 sky130_fd_pr__cap_mim_m3_1 l=2 w=2")
-    array = model.read_array(floating)
+    array = read_case("small_array_floating.spice")
     assert array.parasitics[("vss", "tap0")] == pytest.approx(41.0)
     assert ("dacp", "tap0") not in array.parasitics
     assert array.bank("p")[0].tolist() == [2, 0, 0, 0]
@@ -57,7 +46,7 @@ def test_floating_metal_is_folded_into_the_ports_it_couples():
 
 def test_resistive_extraction_fails():
     with pytest.raises(ValueError):
-        model.read_array(SMALL_ARRAY.replace("Cw2 tap0 dacp 1.5e-15", "R0 tap0 tap0_1 12.5"))
+        read_case("small_array_resistive.spice")
 
 
 def test_ideal_converter_has_the_ideal_transfer():

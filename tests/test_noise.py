@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from waksar import noise
 from waksar.ngspice import SimulationError
+
+SPECTRA = Path(__file__).resolve().parent / "cases" / "noise"
 
 
 def test_white_noise_through_a_window_average():
@@ -35,9 +38,22 @@ def test_noise_must_be_on_rising_frequencies():
         noise.integrate_density([1.0, 3.0, 2.0], [1.0, 1.0, 1.0])
 
 
-def test_missing_spectrum_fails(tmp_path):
+def test_spectrum_is_read_and_integrated():
+    spectrum = noise.read_columns(SPECTRA / "white.dat")
+    assert spectrum.shape == (5, 2)
+    assert noise.integrate_density(spectrum[:, 0], spectrum[:, 1]) == pytest.approx(1e-8 * math.sqrt(1e6), rel=1e-9)
+
+
+def test_missing_spectrum_fails():
     with pytest.raises(SimulationError):
-        noise.read_columns(tmp_path / "absent.dat")
-    (tmp_path / "empty.dat").write_text("")
+        noise.read_columns(SPECTRA / "absent.dat")
+
+
+def test_empty_spectrum_fails():
     with pytest.raises(SimulationError):
-        noise.read_columns(tmp_path / "empty.dat")
+        noise.read_columns(SPECTRA / "empty.dat")
+
+
+def test_truncated_spectrum_fails():
+    with pytest.raises((SimulationError, ValueError)):
+        noise.read_columns(SPECTRA / "white_truncated.dat")

@@ -1,0 +1,2 @@
+.subckt other a b
+.ends

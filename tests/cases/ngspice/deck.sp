@@ -1,0 +1,3 @@
+title
+.include $ROOT/netlist/inner.spice
+.include /elsewhere/models.spice
