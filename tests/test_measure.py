@@ -169,3 +169,28 @@ def test_valid_codes_count_must_match():
     with pytest.raises(RecordError):
         measure.valid_codes(record, 2, 0.9)
 
+
+# convert_tt.txt is the tt record of the convert bench on the extracted array, cut by
+# thin_record.py beside it to the rows around every DVALID and DOUT edge and every 400th row.
+# The full run printed these codes, each in the middle of its DVALID pulse.
+CONVERT_TT = [(5.818e-6, 101), (6.818e-6, 306), (7.818e-6, 511), (8.818e-6, 717), (9.818e-6, 922)]
+
+
+def test_convert_record_gives_the_codes_of_its_run():
+    _, codes = measure.valid_codes(RECORDS / "convert_tt.txt", len(CONVERT_TT), 0.9)
+    assert [code for _, code in codes] == [code for _, code in CONVERT_TT]
+
+    # Thinning moves the middle row of each pulse, but never by more than the pulse, one clock.
+    for (time, _), (printed, _) in zip(codes, CONVERT_TT):
+        assert time == pytest.approx(printed, abs=31.25e-9)
+
+
+def test_convert_record_with_a_wrong_count_fails():
+    for expected in (len(CONVERT_TT) - 1, len(CONVERT_TT) + 1):
+        with pytest.raises(RecordError):
+            measure.valid_codes(RECORDS / "convert_tt.txt", expected, 0.9)
+
+
+def test_convert_record_cut_mid_run_fails():
+    with pytest.raises(RecordError):
+        measure.valid_codes(RECORDS / "convert_tt_truncated.txt", len(CONVERT_TT), 0.9)
