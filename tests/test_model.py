@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from waksar import model
-from waksar.measure import LSB_INPUT
+from waksar.measure import LSB_INPUT, ideal_code
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -56,6 +56,18 @@ def test_ideal_converter_has_the_ideal_transfer():
     assert points == pytest.approx(inputs / LSB_INPUT + 512, abs=1e-6)
 
 
+def test_ideal_converter_gives_the_ideal_code():
+    ideal = model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
+                             bank_n=np.full((2, 4), 128 * model.UNIT_FF))
+    steps = np.array([-500, -333, -160, -41, -1, 0, 97, 250, 499])
+    inputs = (steps + 0.5) * LSB_INPUT
+    expected = ideal_code(inputs)
+    assert expected.tolist() == (steps + 512).tolist()
+    for bank in (0, 1):
+        codes = [model.convert(ideal, [0.9 + value / 2] * 4, [0.9 - value / 2] * 4, bank)[0] for value in inputs]
+        assert codes == expected.tolist()
+
+
 def test_ideal_converter_sndr_is_quantisation_alone():
     ideal = model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
                              bank_n=np.full((2, 4), 128 * model.UNIT_FF))
@@ -73,12 +85,23 @@ def test_short_msb_costs_sndr():
     assert model.sine_sndr(good)[0] - model.sine_sndr(short)[0] > 6
 
 
-def test_boxcar_notches_1_mhz_at_every_phase():
-    parameters = model.Parameters()
-    dc = abs(model.boxcar_response(parameters, 0.0, 0.2, np.pi / 2))
-    for phase in np.linspace(0, np.pi, 7):
-        assert abs(model.boxcar_response(parameters, 1e6, 0.2, phase)) < 1e-6 * dc
-    assert abs(model.boxcar_response(parameters, 1.1e6, 0.2, np.pi / 2)) > 0.05 * dc
+def test_boxcar_zeros_lie_at_multiples_of_1_mhz():
+    ideal = model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
+                             bank_n=np.full((2, 4), 128 * model.UNIT_FF))
+    amplitude = 0.2
+    dc = model.boxcar_response(ideal, 0.0, amplitude, np.pi / 2)
+    assert dc == pytest.approx(amplitude / 2, rel=1e-9)
+
+    phases = np.linspace(0, 2 * np.pi, 73)
+    for frequency in (1e6, 2e6, 3e6):
+        for phase in phases:
+            assert abs(model.boxcar_response(ideal, frequency, amplitude, phase)) < 1e-9 * dc
+
+    # Four samples 250 ns apart pass |sin(4 pi f T) / (4 sin(pi f T))| of a tone, at its worst phase
+    # 0.653 at 0.5 MHz and 0.271 at 1.5 and 2.5 MHz.
+    for frequency, gain in ((0.5e6, 0.6533), (1.5e6, 0.2706), (2.5e6, 0.2706)):
+        peak = max(abs(model.boxcar_response(ideal, frequency, amplitude, phase)) for phase in phases)
+        assert peak / dc == pytest.approx(gain, rel=2e-3)
 
 
 def test_couplings_act_as_capacitors_between_their_nets():
