@@ -4,28 +4,19 @@ import numpy as np
 import pytest
 
 from waksar import model
-from waksar.measure import LSB_INPUT
+from waksar.measure import LSB_INPUT, ideal_code
 
 ROOT = Path(__file__).resolve().parent.parent
 
-SMALL_ARRAY = """* two units of a bank and a short DAC, as Magic extracts them
-.subckt cap_array tap0 dacp bp8 bpd vss
-X0 tap0 vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X1 tap0 vss sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X2 dacp bp8 sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-X3 dacp bpd sky130_fd_pr__cap_mim_m3_1 l=2 w=2
-Cw0 tap0 vss 4e-14
-Cw1 dacp untied_substrate 80f
-Cw2 tap0 dacp 1.5e-15
-Cw3 bp8 dacp 0.9f
-Rfloat0 untied_substrate 0 1e15
-Rsubstrate untied_substrate 0 1m
-.ends cap_array
-"""
+ARRAYS = Path(__file__).resolve().parent / "cases" / "model"
+
+
+def read_case(name):
+    return model.read_array((ARRAYS / name).read_text())
 
 
 def test_array_is_read_from_its_extraction():
-    array = model.read_array(SMALL_ARRAY)
+    array = read_case("small_array.spice")
     assert array.bank("p")[0].tolist() == [2, 0, 0, 0]
     assert array.dac("p").tolist() == [1, 0, 0, 0, 0, 0, 0, 0, 0, 1]
     assert array.parasitics[("vss", "tap0")] == pytest.approx(40.0)
@@ -43,13 +34,11 @@ def test_schematic_array_has_its_units_and_no_wires():
 
 def test_netlist_without_the_array_fails():
     with pytest.raises(ValueError):
-        model.read_array(".subckt other a b\n.ends\n")
+        read_case("other_subckt.spice")
 
 
 def test_floating_metal_is_folded_into_the_ports_it_couples():
-    floating = SMALL_ARRAY.replace("Cw2 tap0 dacp 1.5e-15", "Cw2 tap0 plate_7 2f\nCw4 plate_7 vss 2f\n"
-                                   "X4 plate_7 plate_7 sky130_fd_pr__cap_mim_m3_1 l=2 w=2")
-    array = model.read_array(floating)
+    array = read_case("small_array_floating.spice")
     assert array.parasitics[("vss", "tap0")] == pytest.approx(41.0)
     assert ("dacp", "tap0") not in array.parasitics
     assert array.bank("p")[0].tolist() == [2, 0, 0, 0]
@@ -57,7 +46,7 @@ def test_floating_metal_is_folded_into_the_ports_it_couples():
 
 def test_resistive_extraction_fails():
     with pytest.raises(ValueError):
-        model.read_array(SMALL_ARRAY.replace("Cw2 tap0 dacp 1.5e-15", "R0 tap0 tap0_1 12.5"))
+        read_case("small_array_resistive.spice")
 
 
 def test_ideal_converter_has_the_ideal_transfer():
@@ -65,6 +54,18 @@ def test_ideal_converter_has_the_ideal_transfer():
     points = model.dc_transfer(model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
                                                 bank_n=np.full((2, 4), 128 * model.UNIT_FF)), inputs)
     assert points == pytest.approx(inputs / LSB_INPUT + 512, abs=1e-6)
+
+
+def test_ideal_converter_gives_the_ideal_code():
+    ideal = model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
+                             bank_n=np.full((2, 4), 128 * model.UNIT_FF))
+    steps = np.array([-500, -333, -160, -41, -1, 0, 97, 250, 499])
+    inputs = (steps + 0.5) * LSB_INPUT
+    expected = ideal_code(inputs)
+    assert expected.tolist() == (steps + 512).tolist()
+    for bank in (0, 1):
+        codes = [model.convert(ideal, [0.9 + value / 2] * 4, [0.9 - value / 2] * 4, bank)[0] for value in inputs]
+        assert codes == expected.tolist()
 
 
 def test_ideal_converter_sndr_is_quantisation_alone():
@@ -84,12 +85,23 @@ def test_short_msb_costs_sndr():
     assert model.sine_sndr(good)[0] - model.sine_sndr(short)[0] > 6
 
 
-def test_boxcar_notches_1_mhz_at_every_phase():
-    parameters = model.Parameters()
-    dc = abs(model.boxcar_response(parameters, 0.0, 0.2, np.pi / 2))
-    for phase in np.linspace(0, np.pi, 7):
-        assert abs(model.boxcar_response(parameters, 1e6, 0.2, phase)) < 1e-6 * dc
-    assert abs(model.boxcar_response(parameters, 1.1e6, 0.2, np.pi / 2)) > 0.05 * dc
+def test_boxcar_zeros_lie_at_multiples_of_1_mhz():
+    ideal = model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
+                             bank_n=np.full((2, 4), 128 * model.UNIT_FF))
+    amplitude = 0.2
+    dc = model.boxcar_response(ideal, 0.0, amplitude, np.pi / 2)
+    assert dc == pytest.approx(amplitude / 2, rel=1e-9)
+
+    phases = np.linspace(0, 2 * np.pi, 73)
+    for frequency in (1e6, 2e6, 3e6):
+        for phase in phases:
+            assert abs(model.boxcar_response(ideal, frequency, amplitude, phase)) < 1e-9 * dc
+
+    # Four samples 250 ns apart pass |sin(4 pi f T) / (4 sin(pi f T))| of a tone, at its worst phase
+    # 0.653 at 0.5 MHz and 0.271 at 1.5 and 2.5 MHz.
+    for frequency, gain in ((0.5e6, 0.6533), (1.5e6, 0.2706), (2.5e6, 0.2706)):
+        peak = max(abs(model.boxcar_response(ideal, frequency, amplitude, phase)) for phase in phases)
+        assert peak / dc == pytest.approx(gain, rel=2e-3)
 
 
 def test_couplings_act_as_capacitors_between_their_nets():
