@@ -32,24 +32,20 @@ def main():
                   input_noise_v=input_noise_v)
 
     # start-up search on the trim bench's comparator of each mismatch seed
-    before, after, offsets = {}, [], {}
-    for seed in MISMATCH_SEEDS:
-        trim = model.measured_trim(folder, header, netlist, ROOT, seed)
-        code = model.calibrate(trim)
-        residuals = model.calibration_trials(trim, comparator_noise_v, input_noise_v / 2, CALIBRATION_TRIALS, seed)
-        before[seed] = trim.offset_v / LSB_NODE
-        after.append(residuals)
-        offsets[seed] = -trim.flip(code)
-        print(f"seed {seed}: offset {before[seed]:+.2f} LSB, step {trim.step_v * 1e3:.3f} mV, "
-              f"half {trim.half_v * 1e3:.3f} mV, noiseless code {code}, "
+    calibration = model.calibration_statistics(folder, header, netlist, ROOT, MISMATCH_SEEDS, CALIBRATION_TRIALS,
+                                               comparator_noise_v, input_noise_v / 2)
+    for seed, trim in calibration.trims.items():
+        residuals = calibration.residuals[seed]
+        print(f"seed {seed}: offset {trim.offset_v / LSB_NODE:+.2f} LSB, step {trim.step_v * 1e3:.3f} mV, "
+              f"half {trim.half_v * 1e3:.3f} mV, noiseless code {calibration.codes[seed]}, "
               f"after {residuals.mean():+.3f} +- {residuals.std():.3f} LSB", file=sys.stderr)
-    after = np.concatenate(after)
+    after = calibration.after()
 
     # a tone near 20 kHz at -1 dBFS over seeded capacitor mismatch, each seed with its calibrated offset
     sndr = {}
     for seed in MISMATCH_SEEDS:
-        parameters = array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma, comparator_offset_v=offsets[seed],
-                                      **values)
+        offset_v = calibration.calibrated_offset_v(seed)
+        parameters = array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma, comparator_offset_v=offset_v, **values)
         sndr[f"seed {seed}"], tone = model.sine_sndr(parameters, seed=seed)
     nominal, _ = model.sine_sndr(array.parameters(unit_ff, **values))
     name, value = worst(sndr, larger_is_worse=False)
@@ -60,7 +56,7 @@ def main():
     print(f"calibrated_offset_mean_lsb = {after.mean():.4f}")
     print(f"calibrated_offset_sigma_lsb = {after.std():.4f}")
     print(f"calibrated_offset_worst_lsb = {np.max(np.abs(after)):.4f}")
-    print(f"uncalibrated_offset_worst_lsb = {max(abs(value) for value in before.values()):.3f}")
+    print(f"uncalibrated_offset_worst_lsb = {np.max(np.abs(calibration.before())):.3f}")
     print(f"unit_ff = {unit_ff:.4f}")
     print(f"unit_sigma_pct = {100 * unit_sigma:.4f}")
     print(f"comparator_node_mv = {noise['comparator_node_mv']:.4f}")

@@ -467,3 +467,31 @@ def measured_trim(folder, header, netlist, root, seed):
     if not 0 < figures["step_mv"] < 2 or not 0 < figures["half_mv"] < figures["step_mv"]:
         raise SimulationError(f"{deck}: trim step {figures['step_mv']} mV, half step {figures['half_mv']} mV")
     return Trim(1e-3 * figures["offset_mv"], 1e-3 * figures["step_mv"], 1e-3 * figures["half_mv"])
+
+
+@dataclass
+class Calibration:
+    """Offsets of the trim bench's comparators and what the start-up search leaves of them, in LSB."""
+    trims: dict
+    codes: dict
+    residuals: dict
+
+    def before(self):
+        return np.array([trim.offset_v / LSB_NODE for trim in self.trims.values()])
+
+    def after(self):
+        return np.concatenate(list(self.residuals.values()))
+
+    def calibrated_offset_v(self, seed):
+        """Offset that the converter's comparator keeps after a noiseless search, as Parameters takes it."""
+        return -self.trims[seed].flip(self.codes[seed])
+
+
+def calibration_statistics(folder, header, netlist, root, seeds, trials, comparator_noise_v, held_noise_v):
+    """The start-up search over `trials` noise draws on the comparator of each mismatch seed."""
+    trims, codes, residuals = {}, {}, {}
+    for seed in seeds:
+        trims[seed] = measured_trim(folder, header, netlist, root, seed)
+        codes[seed] = calibrate(trims[seed])
+        residuals[seed] = calibration_trials(trims[seed], comparator_noise_v, held_noise_v, trials, seed)
+    return Calibration(trims, codes, residuals)
