@@ -7,7 +7,7 @@ CONFIG := signoff/waksar.toml
 # benches and their scripts import the project's own package from the tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all test convert signoff layout crossed clean
+.PHONY: all test convert signoff layout crossed records clean
 
 all: rtl
 
@@ -39,3 +39,12 @@ clean:
 # crossings of the supply and temperature range, outside CI; figures in build/signoff/waksar_crossed
 crossed: rtl layout
 	signoff run crossed/waksar_crossed.toml --only spec -j $(JOBS)
+
+# model records too long for CI: full-code linearity, SNDR against frequency, boxcar response.
+# The results file and its plots are committed, so the tree must be committed before the run.
+RECORDS_JOBS ?= 3
+
+records: layout
+	signoff sim records/records.toml model_records --corner tt,slow_cold,fast_hot -j $(RECORDS_JOBS) --out build/records
+	$(PYTHON) records/model_gather.py build/records doc/records/model_records.json
+	$(PYTHON) doc/plots.py records

@@ -1,10 +1,13 @@
-"""Datasheet plots: end-point linearity of the transistor runs and the boxcar response of the model.
+"""Datasheet plots: end-point linearity of the transistor runs, the boxcar response and the model records.
 
     python3 doc/plots.py tt=LOG slow_cold=LOG fast_hot=LOG
+    python3 doc/plots.py records
 
-Each LOG is the output of the linearity bench at that corner (its point_0 .. point_8 lines).
+Each LOG is the output of the linearity bench at that corner (its point_0 .. point_8 lines). The
+word records draws the model records from doc/records/model_records.json into doc/records/.
 """
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -19,6 +22,8 @@ from waksar import model  # noqa: E402
 from waksar.measure import LSB_INPUT  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+RECORDS = HERE / "records" / "model_records.json"
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
 
 def points(log):
@@ -63,8 +68,94 @@ def boxcar():
     figure.savefig(HERE / "boxcar.png", dpi=100)
 
 
+def read_records(path):
+    try:
+        return json.loads(Path(path).read_text())["corners"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"{path}: {error}") from None
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(HERE / "records" / name, dpi=100)
+    plt.close(figure)
+
+
+def code_linearity(corners):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for corner, run in corners.items():
+        dnl, inl = run["linearity"]["worst_dnl"], run["linearity"]["worst_inl"]
+        upper.plot(np.arange(1, len(dnl["lsb"]) + 1), dnl["lsb"], linewidth=0.5, color=COLOURS.get(corner),
+                   label=f"{corner}, draw {dnl['seed']} bank {dnl['bank']}")
+        lower.plot(np.arange(1, len(inl["lsb"]) + 1), inl["lsb"], linewidth=0.7, color=COLOURS.get(corner),
+                   label=f"{corner}, draw {inl['seed']} bank {inl['bank']}")
+    upper.set_ylabel("DNL (LSB)")
+    lower.set_ylabel("INL, end-point (LSB)")
+    lower.set_xlabel("code")
+    lower.set_xlim(0, 1023)
+    upper.set_title("Full-code linearity, model with the extracted array, worst of 20 draws", fontsize=9)
+    for axes in (upper, lower):
+        axes.legend(fontsize=6, loc="upper right")
+        axes.grid(linewidth=0.3)
+    save(figure, "linearity.png")
+
+
+def sndr(corners):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    gain_axes = axes.twinx()
+    for corner, run in corners.items():
+        record = run["sndr"]
+        tones = np.array(record["tone_hz"]) / 1e3
+        axes.plot(tones, record["worst_db"], marker="o", markersize=3, color=COLOURS.get(corner),
+                  label=f"{corner}, worst draw")
+        axes.plot(tones, record["nominal_db"], linestyle=":", linewidth=0.8, color=COLOURS.get(corner))
+        gain_axes.plot(tones, record["boxcar_gain_db"], linestyle="--", linewidth=0.8, color="grey")
+    level = next(iter(corners.values()))["sndr"]["level_dbfs"]
+    axes.plot([], [], linestyle=":", linewidth=0.8, color="black", label="nominal array")
+    axes.plot([], [], linestyle="--", linewidth=0.8, color="grey", label="boxcar gain (right)")
+    axes.set_xscale("log")
+    axes.set_xlabel("input frequency (kHz)")
+    axes.set_ylabel("SNDR (dB)")
+    gain_axes.set_ylabel("boxcar gain (dB)", color="grey")
+    gain_axes.set_ylim(-8, 0.5)
+    axes.set_title(f"SNDR at {level:g} dBFS, model with noise and mismatch", fontsize=9)
+    axes.legend(fontsize=6, loc="lower left")
+    axes.grid(linewidth=0.3)
+    save(figure, "sndr.png")
+
+
+def boxcar_records(corners):
+    figure, axes = plt.subplots(figsize=(5, 3))
+    for corner, run in corners.items():
+        record = run["boxcar"]
+        frequencies = np.array(record["frequency_hz"]) / 1e6
+        axes.plot(frequencies, record["worst_db"], linewidth=0.8, color=COLOURS.get(corner),
+                  label=f"{corner}, worst draw")
+        axes.plot(frequencies, record["nominal_db"], linewidth=0.6, linestyle=":", color=COLOURS.get(corner))
+    axes.axhline(-34, color="grey", linestyle="--", linewidth=0.8, label="notch limit at 1 MHz")
+    axes.plot([], [], linestyle=":", linewidth=0.6, color="black", label="nominal array")
+    axes.set_ylim(-90, 5)
+    axes.set_xlim(0, 4)
+    axes.set_xlabel("tone frequency (MHz)")
+    axes.set_ylabel("response, worst phase (dB)")
+    axes.set_title("Four-sample boxcar, model with the extracted array", fontsize=9)
+    axes.legend(fontsize=6, loc="upper right")
+    save(figure, "boxcar.png")
+
+
+def records(path=RECORDS):
+    corners = read_records(path)
+    code_linearity(corners)
+    sndr(corners)
+    boxcar_records(corners)
+
+
 def main():
-    runs = dict(argument.split("=", 1) for argument in sys.argv[1:])
+    arguments = sys.argv[1:]
+    if arguments == ["records"]:
+        records()
+        return
+    runs = dict(argument.split("=", 1) for argument in arguments)
     linearity(runs)
     boxcar()
 
