@@ -139,7 +139,7 @@ def boxcar_records(corners):
     axes.set_xlabel("tone frequency (MHz)")
     axes.set_ylabel("response, worst phase (dB)")
     axes.set_title("Four-sample boxcar, model with the extracted array", fontsize=9)
-    axes.legend(fontsize=6, loc="upper right")
+    axes.legend(fontsize=6, loc="lower left")
     save(figure, "boxcar.png")
 
 
