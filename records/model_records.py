@@ -182,7 +182,8 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     results["wall_s"] = round(time.perf_counter() - started, 1)
     results["cpu_s"] = round(time.process_time() + children.ru_utime + children.ru_stime, 1)
-    results["figures"] = {name: round(float(value), 4) for name, value in figures.items()}
+    results["figures"] = {name: value if isinstance(value, int) else round(float(value), 4)
+                          for name, value in figures.items()}
     (folder / RESULTS).write_text(json.dumps(results, indent=1) + "\n")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
