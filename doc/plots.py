@@ -1,4 +1,4 @@
-"""Datasheet plots: end-point linearity of the transistor runs, the boxcar response and the model records.
+"""Datasheet plots: end-point linearity of the transistor runs and the model records.
 
     python3 doc/plots.py tt=LOG slow_cold=LOG fast_hot=LOG
     python3 doc/plots.py records
@@ -18,7 +18,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from waksar import model  # noqa: E402
 from waksar.measure import LSB_INPUT  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -49,23 +48,6 @@ def linearity(runs):
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(HERE / "linearity.png", dpi=100)
-
-
-def boxcar():
-    parameters = model.Parameters()
-    frequencies = np.linspace(1e3, 4e6, 800)
-    dc = abs(model.boxcar_response(parameters, 0.0, 0.2, np.pi / 2))
-    worst = [max(abs(model.boxcar_response(parameters, frequency, 0.2, phase))
-                 for phase in np.linspace(0, np.pi, 8)) for frequency in frequencies]
-    figure, axes = plt.subplots(figsize=(5, 3))
-    axes.plot(frequencies / 1e6, 20 * np.log10(np.maximum(worst, 1e-12) / dc))
-    axes.axhline(-34, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_ylim(-80, 5)
-    axes.set_xlabel("tone frequency (MHz)")
-    axes.set_ylabel("response, worst phase (dB)")
-    axes.set_title("Four-sample boxcar, model", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(HERE / "boxcar.png", dpi=100)
 
 
 def read_records(path):
@@ -143,8 +125,27 @@ def boxcar_records(corners):
     save(figure, "boxcar.png")
 
 
+def calibration(corners):
+    figure, axes = plt.subplots(figsize=(5, 3))
+    for corner, run in corners.items():
+        record = run["calibration"]
+        edges = np.array(record["histogram_edges_lsb"])
+        counts = np.array(record["histogram_counts"], dtype=float)
+        share = counts / counts.sum() * 100
+        axes.stairs(share, edges, color=COLOURS.get(corner),
+                    label=f"{corner}, {len(record['seeds'])} comparators x {record['trials']} searches")
+    axes.set_xlabel("offset after calibration (LSB)")
+    axes.set_ylabel("share of searches (%)")
+    axes.set_xlim(-1, 1)
+    axes.set_title("Start-up calibration, model with comparator noise", fontsize=9)
+    axes.legend(fontsize=6, loc="upper left")
+    axes.grid(linewidth=0.3)
+    save(figure, "calibration.png")
+
+
 def records(path=RECORDS):
     corners = read_records(path)
+    calibration(corners)
     code_linearity(corners)
     sndr(corners)
     boxcar_records(corners)
@@ -157,7 +158,6 @@ def main():
         return
     runs = dict(argument.split("=", 1) for argument in arguments)
     linearity(runs)
-    boxcar()
 
 
 if __name__ == "__main__":

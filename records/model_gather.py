@@ -75,7 +75,9 @@ def main():
         figures = run["figures"]
         print(f"{name}: DNL {figures['dnl_worst_lsb']} LSB, INL {figures['inl_worst_lsb']} LSB, "
               f"missing {figures['missing_codes_worst']}, SNDR at 20 kHz {figures['sndr_20khz_worst_db']} dB, "
-              f"1 MHz notch {figures['notch_1mhz_worst_db']} dB")
+              f"1 MHz notch {figures['notch_1mhz_worst_db']} dB, offset after calibration "
+              f"{figures['offset_after_mean_lsb']} +- {figures['offset_after_sigma_lsb']} LSB, "
+              f"worst {figures['offset_after_worst_lsb']} LSB")
 
 
 if __name__ == "__main__":

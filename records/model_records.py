@@ -1,4 +1,4 @@
-"""Model records at one corner: full-code linearity, SNDR against input frequency and the boxcar response."""
+"""Model records at one corner: calibration, full-code linearity, SNDR against input frequency and the boxcar response."""
 
 import json
 import os
@@ -13,13 +13,15 @@ from pathlib import Path
 import numpy as np
 
 from waksar import model, transfer
-from waksar.measure import LSB_INPUT, RecordError, worst
+from waksar.measure import LSB_INPUT, LSB_NODE, RecordError, worst
 from waksar.ngspice import SimulationError, signoff_includes
 from waksar.noise import measure as measure_noise
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = "model_records.json"
 MISMATCH_SEEDS = range(1, 21)
+CALIBRATION_TRIALS = 500
+HISTOGRAM_LSB = np.linspace(-1.0, 1.0, 41)
 
 # transition search, differential input in V
 SEARCH_RANGE = 1.5
@@ -61,6 +63,26 @@ class Corner:
     nominal: model.Parameters
     drawn: list
     common_mode: float
+    calibration: model.Calibration
+
+
+def calibration(corner, figures):
+    """Offset before calibration and after noisy start-up searches, on each seed's comparator."""
+    result = corner.calibration
+    before, after = result.before(), result.after()
+    figures["offset_before_worst_lsb"] = float(np.max(np.abs(before)))
+    figures["offset_before_sigma_lsb"] = float(np.std(before, ddof=1))
+    figures["offset_after_mean_lsb"] = float(after.mean())
+    figures["offset_after_sigma_lsb"] = float(after.std())
+    figures["offset_after_worst_lsb"] = float(np.max(np.abs(after)))
+    counts, _ = np.histogram(np.clip(after, HISTOGRAM_LSB[0], HISTOGRAM_LSB[-1]), HISTOGRAM_LSB)
+    seeds = [dict(seed=seed, offset_lsb=round(trim.offset_v / LSB_NODE, 4), step_mv=round(1e3 * trim.step_v, 4),
+                  half_mv=round(1e3 * trim.half_v, 4), code=result.codes[seed],
+                  after_mean_lsb=round(float(result.residuals[seed].mean()), 4),
+                  after_sigma_lsb=round(float(result.residuals[seed].std()), 4))
+             for seed, trim in result.trims.items()]
+    return dict(trials=CALIBRATION_TRIALS, seeds=seeds, histogram_edges_lsb=rounded(HISTOGRAM_LSB, 3),
+                histogram_counts=[int(count) for count in counts])
 
 
 def linearity(corner, figures):
@@ -150,7 +172,7 @@ def boxcar(corner, figures):
                 worst_db=rounded(decibels(shallowest[:count]), 3), median_db=rounded(decibels(middle[:count]), 3))
 
 
-SECTIONS = [("linearity", linearity), ("sndr", sndr), ("boxcar", boxcar)]
+SECTIONS = [("calibration", calibration), ("linearity", linearity), ("sndr", sndr), ("boxcar", boxcar)]
 
 
 def main():
@@ -168,8 +190,12 @@ def main():
     values = dict(vref=float(os.environ["SIGNOFF_VREF"]),
                   comparator_noise_v=1e-3 * noise["comparator_node_mv"],
                   input_noise_v=1e-3 * noise["sampling_input_mv"])
-    drawn = [(seed, array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma, **values)) for seed in MISMATCH_SEEDS]
-    corner = Corner(array.parameters(unit_ff, **values), drawn, common_mode)
+    searched = model.calibration_statistics(folder, header, netlist, ROOT, MISMATCH_SEEDS, CALIBRATION_TRIALS,
+                                            values["comparator_noise_v"], values["input_noise_v"] / 2)
+    drawn = [(seed, array.parameters(unit_ff, seed=seed, unit_sigma=unit_sigma,
+                                     comparator_offset_v=searched.calibrated_offset_v(seed), **values))
+             for seed in MISMATCH_SEEDS]
+    corner = Corner(array.parameters(unit_ff, **values), drawn, common_mode, searched)
     figures = dict(unit_ff=unit_ff, unit_sigma_pct=100 * unit_sigma,
                    comparator_node_mv=noise["comparator_node_mv"], sampling_input_mv=noise["sampling_input_mv"])
 
