@@ -125,6 +125,8 @@ make convert       # builds the sequencer and runs the whole converter at typica
 make layout        # draws the capacitor array into build/layout/cap_array.gds
 make test          # the tests
 make crossed       # the crossings of the supply and temperature range, outside CI
+make records       # model records at the three corners: calibration, full-code DNL and INL, SNDR against frequency, boxcar
+make spectrum      # transistor-level spectrum at tt and fast_hot, beside the model's
 ```
 
 Both need numpy, scipy, pytest and matplotlib (`pip install -e ".[test]"` installs them with the
@@ -144,10 +146,11 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 | `benches/` | ngspice decks and the scripts that run and read them |
 | `waksar/` | measurement code, the behavioural model and the sequencer power estimate |
 | `flow/` | the stock OpenROAD flow settings for the sequencer |
-| `tests/` | pytest cases, the sequencer testbenches, planted faults |
+| `tests/` | pytest cases, the sequencer testbenches, planted faults; the inputs that the cases read are in `tests/cases/` |
 | `doc/` | datasheet, design review, design failures, plots and the scripts that draw them |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `crossed/` | the configuration of `make crossed`, which CI does not run |
+| `records/` | the configurations and scripts of `make records` and `make spectrum`, which CI does not run |
 
 ## CPU time
 
