@@ -7,11 +7,235 @@ offset-binary code at 1 MS/s from a 32 MHz clock. Each code is the mean of four 
 offset at every rise of EN, raises READY 6.06 us later and flags its first code 6.75 us after EN.
 
 The capacitor array is drawn and extracted, and every converter figure here is simulated on that
-extracted array, with the other blocks as schematics with estimated wire loads. Unless a line
-says otherwise, the figures are those of the whole ``signoff run`` of ``signoff/waksar.toml`` and
-``signoff/cap_array.toml`` that ``.ci/run`` made in a fresh clone of commit 62d5999, and each
-names its bench. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C)
-and fast_hot (ff, 1.98 V, 125 C, low R and C).
+extracted array, with the other blocks as schematics with estimated wire loads. Three kinds of
+run make the figures, and each line names its own:
+
+* CI: the whole ``signoff run`` of ``signoff/waksar.toml`` and ``signoff/cap_array.toml`` that
+  ``.ci/run`` made in a fresh clone of commit 62d5999. Transistor benches are named by their bench
+  (convert, linearity and so on), model figures by the ``model`` bench.
+* records: ``make records`` on commit 867f97d (2026-12-21, 04:10 UTC), the behavioural model at
+  the three corners with 20 mismatch draws, outside CI.
+* spectrum: ``make spectrum`` on commit SPECTRUM_COMMIT, the whole converter at transistor level
+  on a coherent sine, outside CI.
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
+1.98 V, 125 C, low R and C). In the table below, typical is tt and the minimum and maximum are
+taken over the three corners. Where a figure is a spread over mismatch samples, the conditions
+say which statistic is given.
+
+Characteristics
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 8 8 8 7 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Run
+   * - Supply, VDD
+     -
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+     -
+   * - Junction temperature
+     -
+     - -40
+     - 27
+     - 125
+     - C
+     -
+   * - Reference, VREF
+     - from the bench, 50 ohm source
+     -
+     - 1.2
+     -
+     - V
+     -
+   * - Full scale
+     - differential, peak to peak
+     -
+     - 2.4
+     -
+     - V
+     -
+   * - Input common mode
+     - VCM pin, 3/4 of VREF
+     -
+     - 0.9
+     -
+     - V
+     -
+   * - Clock
+     -
+     -
+     - 32
+     -
+     - MHz
+     -
+   * - Conversion rate
+     - one code per 32 clock cycles
+     -
+     - 1
+     -
+     - MS/s
+     -
+   * - Latency
+     - fourth sample to DVALID
+     -
+     - 22
+     -
+     - cycles
+     -
+   * - Calibration time
+     - EN rise to READY, 3 samples per corner
+     - 6.06
+     - 6.06
+     - 6.06
+     - us
+     - CI, calibration
+   * - End-point linearity error
+     - nine DC inputs over 90% of full scale, transistors
+     - 0.191
+     - 0.191
+     - 0.381
+     - LSB
+     - CI, linearity
+   * - Gain error
+     - end points of the linearity bench
+     - -0.60
+     - +0.45
+     - +1.75
+     - %
+     - CI, linearity
+   * - DNL
+     - every code, both banks, worst of 20 draws, model
+     - 0.231
+     - 0.262
+     - 0.300
+     - LSB
+     - records
+   * - INL
+     - every code, end-point fit, worst of 20 draws, model
+     - 0.235
+     - 0.276
+     - 0.327
+     - LSB
+     - records
+   * - Missing codes
+     - every code, 20 draws, model
+     - 0
+     - 0
+     - 0
+     -
+     - records
+   * - Offset before calibration
+     - comparator at the DAC node, 20 samples per corner, lowest and highest
+     - -2.21
+     -
+     - +1.83
+     - LSB
+     - CI, trim
+   * - Offset before calibration
+     - sigma of 20 samples
+     - 1.03
+     - 1.05
+     - 1.06
+     - LSB
+     - records
+   * - Offset after calibration
+     - bound per bank, noiseless transistors, 3 samples per corner
+     -
+     -
+     - 0.75
+     - LSB
+     - CI, calibration
+   * - Offset after calibration
+     - sigma over 20 comparators x 500 noisy searches, model
+     - 0.108
+     - 0.129
+     - 0.145
+     - LSB
+     - records
+   * - Offset after calibration
+     - worst of the same 10 000 searches, model
+     - 0.41
+     - 0.47
+     - 0.57
+     - LSB
+     - records
+   * - Input-referred noise
+     - .noise estimate, comparator and sampling network
+     - 0.245
+     - 0.301
+     - 0.382
+     - mV rms
+     - CI, noise
+   * - SNDR
+     - 20 kHz at -1 dBFS, worst of 10 draws, model
+     - 58.7
+     - 59.3
+     - 59.7
+     - dB
+     - CI, model
+   * - SNDR
+     - 495 kHz at -1 dBFS, worst of 20 draws, model
+     - 55.6
+     - 56.0
+     - 56.3
+     - dB
+     - records
+   * - SNDR
+     - 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors, one mismatch seed
+     - SPECTRUM_MIN
+     - SPECTRUM_TT
+     - SPECTRUM_MAX
+     - dB
+     - spectrum
+   * - Rejection of a 1 MHz tone
+     - against DC of equal amplitude, worst phase, 5 samples, transistors
+     - 58.7
+     - 60.5
+     - 60.5
+     - dB
+     - CI, notch
+   * - Power
+     - converting, transistors and sequencer estimate
+     - 0.326
+     - 0.406
+     - 0.567
+     - mW
+     - CI, convert
+   * - Bias start-up
+     - supplies rising from zero, bias and VCM within 1%
+     - 10.4
+     - 11.3
+     - 12.6
+     - ns
+     - CI, bias
+   * - Area
+     - drawn capacitor array, dummies included
+     -
+     - 0.069
+     -
+     - mm2
+     - CI, cap_array
+   * - Area
+     - whole converter, estimate from device areas
+     -
+     - 0.11
+     -
+     - mm2
+     - estimate
+
+For rows that hold at fewer corners (the minimum and maximum of the power and offset bounds), the
+sections below give each corner.
 
 Power-up
 --------
@@ -41,22 +265,32 @@ inputs as the code plus the final DAC-node residue. The inputs span 2.16 V, 921.
      - +0.45%
      - -0.60%
      - +1.75%
-     - linearity
-   * - End-point linearity error
+     - CI, linearity
+   * - End-point linearity error, nine inputs
      - 0.191 LSB
      - 0.381 LSB
      - 0.252 LSB
-     - linearity
+     - CI, linearity
    * - Model against transistors, difference of linearity error
      - 0.102 LSB
      - 0.301 LSB
      - 0.122 LSB
-     - linearity
+     - CI, linearity
    * - Worst code error, five DC levels with a 0.2 V, 1 MHz interferer
      - 2 LSB
      - 2 LSB
      - 7 LSB
-     - convert
+     - CI, convert
+   * - DNL, every code, worst of 20 draws (nominal array)
+     - 0.262 (0.177) LSB
+     - 0.231 (0.148) LSB
+     - 0.300 (0.213) LSB
+     - records
+   * - INL after an end-point fit, worst of 20 draws (nominal array)
+     - 0.276 (0.242) LSB
+     - 0.235 (0.202) LSB
+     - 0.327 (0.291) LSB
+     - records
 
 The gain moves over corners because the MIM units move with the capacitor corner while the
 straps and lines of the bank capacitors (about 73 fF each on the extracted array) and the switch
@@ -66,20 +300,65 @@ this gain error.
 
 .. image:: linearity.png
 
-Offset
-------
+The full-code DNL and INL come from the model, which finds every code transition of both banks
+by bisection on the extracted array, with each of 20 mismatch draws of the unit capacitors. The
+spread of a unit (0.216% at tt, 0.207% at slow_cold, 0.226% at fast_hot) is that of 1000
+separate units in one deck with the kit's own mismatch statistics. Most of the DNL is already
+there without mismatch. It repeats every 16 codes and peaks at codes 256 and 768, because the
+wiring of the extracted array makes the upper bits slightly heavier than the sum of the lower
+ones. Note that the model reads 0.24 LSB of INL at slow_cold where the nine transistor points
+read 0.38 LSB, so the records are not a bound on the transistors.
 
-Before calibration the comparator's offset at the DAC node lies between -2.59 and
-+2.14 mV in the 20 mismatch samples of the trim bench at every corner. The trim step is
-0.32 mV at tt (0.28 at slow_cold, 0.36 at fast_hot), and at least
-22 steps remain at the nearer end of the range once the offset is nulled.
+.. image:: records/linearity.png
+
+Offset and calibration
+----------------------
+
+Before calibration the comparator's offset at the DAC node lies between -2.59 and +2.14 mV
+(-2.21 to +1.83 LSB) in the 20 mismatch samples of the trim bench at each corner, with a sigma
+of 1.05 LSB at tt. The trim step is 0.32 mV at tt (0.28 at slow_cold, 0.36 at fast_hot), and at
+least 22 steps remain at the nearer end of the range once the offset is nulled (CI, trim).
 
 After calibration the 511/512 transition of each bank lies within 0.75 LSB of zero in every
 sample of the calibration bench (three mismatch samples at each corner). That bench brackets the
 transition with inputs of -0.75 and +0.75 LSB on each bank, so 0.75 LSB is the finest bound it
 can give. Its transistors are noiseless. The re-enable bench repeats the bracket after EN has
 dropped and risen with full scale held in the idle bank and on the input, at ff, 125 C and
-1.62 V, and reads 0.75 LSB LSB.
+1.62 V, and reads 0.75 LSB.
+
+The model adds the noise that the transistor benches lack. For each mismatch seed it takes the
+offset, trim step and half step from the trim bench's own deck at that seed and corner, then runs
+the sequencer's search 500 times: six steps, 16 votes each with a majority of 9, the half step
+on. Each vote draws the comparator noise of the noise bench (0.097 mV rms at the DAC node at tt),
+and each search draws once the sampled noise of the calibration bank, which the search holds
+throughout. The preamplifier is taken as settled within the two cycles after each trim step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset after calibration, model, 20 comparators x 500 searches
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Mean
+     - +0.014 LSB
+     - +0.014 LSB
+     - +0.015 LSB
+   * - Sigma
+     - 0.129 LSB
+     - 0.108 LSB
+     - 0.145 LSB
+   * - Worst
+     - 0.472 LSB
+     - 0.414 LSB
+     - 0.568 LSB
+
+The model runs the trim bench's own deck with the kit's mismatch at each seed, so seed n gives the
+offset of sample n of the CI trim row. That was compared for the first eight samples at tt, which
+agree to the last printed digit. The ``model`` bench in CI prints the same statistics over 10
+seeds and 200 searches each.
+
+.. image:: records/calibration.png
 
 Noise and dynamic range
 -----------------------
@@ -96,28 +375,75 @@ Noise and dynamic range
      - 0.301 mV
      - 0.245 mV
      - 0.382 mV
-     - noise
+     - CI, noise
    * - Comparator noise at the DAC node
      - 0.097 mV
      - 0.070 mV
      - 0.137 mV
-     - noise
+     - CI, noise
    * - SNDR, 20 kHz at -1 dBFS, worst of 10 mismatch draws
      - 59.3 dB
      - 59.7 dB
      - 58.7 dB
-     - model
+     - CI, model
+   * - SNDR, 20 kHz at -1 dBFS, worst of 20 draws
+     - 59.2 dB
+     - 59.7 dB
+     - 58.9 dB
+     - records
+   * - SNDR, 495 kHz at -1 dBFS, worst of 20 draws
+     - 56.0 dB
+     - 56.3 dB
+     - 55.6 dB
+     - records
+
+The SNDR is a figure of the behavioural model, which reads the extracted array and takes its
+unit capacitance, unit spread, noise and calibrated offset from block simulations at the same
+corner. Towards 500 kHz the boxcar's own gain falls (-2.3 dB at 400 kHz, -3.6 dB at 495 kHz),
+so the tone reaches the code at about -4.6 dBFS and most of the 3 dB lost from 20 kHz is that
+gain. The top tone stays 5 kHz below Nyquist, because the alternating banks put an image of the
+tone at 500 kHz less its frequency.
+
+.. image:: records/sndr.png
+
+Transistor spectrum
+-------------------
+
+SPECTRUM_TEXT
+
+Boxcar response
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Run
    * - Rejection of a 1 MHz tone, worst phase and sample
      - 60.5 dB
      - 59.5 dB
      - 58.7 dB
-     - notch
+     - CI, notch
+   * - Depth at 1 and 3 MHz, worst phase, worst of 20 draws (nominal array)
+     - 61.6 (62.1) dB
+     - 62.9 (63.5) dB
+     - 60.1 (60.6) dB
+     - records
+   * - Depth at 2 MHz, worst phase, worst of 20 draws (nominal array)
+     - 67.0 (69.1) dB
+     - 68.2 (70.6) dB
+     - 65.8 (67.6) dB
+     - records
 
-The SNDR is a figure of the behavioural model, which reads the extracted array and takes its
-unit capacitance and noise from block simulations at the same corner. The notch is about 60 dB at
-typical on the extracted array, where the neighbouring capacitors of a bank couple by about 4 fF.
+The notch row is measured at transistor level on the shared DAC-node voltage. The curve below is
+the model's, from DC to 4 MHz. The depth is about 60 dB rather than unlimited because the
+neighbouring capacitors of a bank couple by about 4 fF on the extracted array, and the 1 and
+3 MHz depths are equal because the four-sample response is symmetric about 2 MHz.
 
-.. image:: boxcar.png
+.. image:: records/boxcar.png
 
 Hold and settling
 -----------------
@@ -125,19 +451,20 @@ Hold and settling
 While a bank is shared onto the DAC, the other bank's plates follow the input. The share and
 calibration switches are NMOS devices held with their gates at VSS, so they stay off for plates
 anywhere from 0.2 to 1.6 V. The held node moves by 0.060 LSB over 22 cycles at ff, 125 C and
-1.62 V with the other bank's plates at 0.2 and 1.6 V (``hold_droop``, budget 0.25 LSB). One cycle
-after an MSB step the node is within 0.0018 LSB of the value that its charge balance predicts
-at slow_cold (``settling``, budget 0.25 LSB).
+1.62 V with the other bank's plates at 0.2 and 1.6 V (CI, ``hold_droop``, budget 0.25 LSB). One
+cycle after an MSB step the node is within 0.0018 LSB of the value that its charge balance
+predicts at slow_cold (CI, ``settling``, budget 0.25 LSB).
 
 Crossings of the operating range
 --------------------------------
 
 The locked corners pair the slow process with the low supply and the fast one with the high
 supply. ``make crossed`` runs the shortest bench of each block and the whole converter at the
-crossings that they leave out, outside CI. The figures below are from one such run on the circuits of commit 62d5999, those of
-the CI run above. Its configuration held the mismatch samples of trim (20) and notch (5) at the
-first crossing only, so those rows at the other three come from ``signoff sim`` runs of the same
-configuration and commit, which now lists every crossing for them.
+crossings that they leave out, outside CI. The figures below are from one such run on the
+circuits of commit 62d5999, those of the CI run above. Its configuration held the mismatch
+samples of trim (20) and notch (5) at the first crossing only, so those rows at the other three
+come from ``signoff sim`` runs of the same configuration and commit, which now lists every
+crossing for them.
 
 .. list-table::
    :header-rows: 1
@@ -208,24 +535,28 @@ measured there. The re-enable bench holds it at ff, 125 C and 1.62 V in CI.
 Power and area
 --------------
 
-At tt the converter draws 0.406 mW while converting (convert bench): 0.240 mW from
-VDD and VREF in the transistors and 0.167 mW estimated for the synthesised sequencer from
-the run's own activity. The figures are 0.326 mW at slow_cold and 0.567 mW at
-fast_hot.
+At tt the converter draws 0.406 mW while converting (CI, convert): 0.240 mW from VDD and VREF in
+the transistors and 0.167 mW estimated for the synthesised sequencer from the run's own
+activity. The figures are 0.326 mW at slow_cold and 0.567 mW at fast_hot.
 
 The drawn capacitor array occupies 69 218 um2 (``cap_array.area_um2`` of the array's sign-off),
 3300 units of 2 x 2 um at a 3.6 x 5.0 um pitch, dummies included. The row pitch is set by the
 1.34 um that Magic's rules keep between unrelated metal3 and a MIM. The routed sequencer occupies
-5037 um2 of standard cells (flow). The rest of the converter is not drawn. From the
-device areas of its schematics, with about three times their area for wiring and spacing, it is
-estimated at 0.035 mm2, so the converter is estimated at 0.11 mm2.
+5037 um2 of standard cells (flow). The rest of the converter is not drawn. From the device areas
+of its schematics, with about three times their area for wiring and spacing, it is estimated at
+0.035 mm2, so the converter is estimated at 0.11 mm2.
 
 .. image:: cap_array.png
 
 The array's own sign-off (``signoff/cap_array.toml``) finds no DRC error in the kit's KLayout
 deck or in Magic's rules, matches the extracted array to its schematic, and reads an end-point
-linearity error of at most 0.150 LSB for either bank shared onto the DAC and resolved
-through the extracted capacitances alone (five mismatch samples at each corner).
+linearity error of at most 0.150 LSB for either bank shared onto the DAC and resolved through
+the extracted capacitances alone (five mismatch samples at each corner).
 
-The plots are written by ``doc/plots.py`` from the output of the linearity bench at the three
-corners of the run above and from the model, and ``doc/cap_array_image.py`` draws the layout.
+Plots
+-----
+
+``doc/plots.py`` writes ``linearity.png`` from the output of the linearity bench at the three
+corners of the CI run, and the plots under ``records/`` from ``doc/records/model_records.json``
+and ``doc/records/spectrum.json``, which ``make records`` and ``make spectrum`` write.
+``doc/cap_array_image.py`` draws the layout.

@@ -200,3 +200,9 @@ Convert bench stopped at a crossing of the operating range
 Mismatch samples ran at one crossing only
    The crossed configuration gave the trim and notch rows their samples without naming corners,
    and signoff ran the samples at the first crossing alone. Both rows now list every crossing.
+
+Trim bench read a half step of zero
+   The first version of the half-step bisection chose its case with ``if $point eq 16half`` in
+   the control block. ngspice evaluated that as true for every point, so all three bisections ran
+   with the half step on, the half step read 0 mV and the offset moved by half a step. The
+   points are now numbers (116 stands for code 16 with the half step) and compared with ``=``.

@@ -63,46 +63,52 @@ is reset by EN alone, so EN must stay low until VDD, VREF and CLK are up.
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that
-`.ci/run` made in a fresh clone of commit 62d5999, whose circuits are those of this tree. Every
-converter bench simulated the extracted capacitor array, with the other blocks as schematics
-with estimated wire loads. The verdicts were SIGNOFF PASS on both. The corners are tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Rows
-with mismatch give the worst of their samples, and the bench of each row is named in the last
-column.
+The table follows the characteristics of `doc/datasheet.rst`, where each figure is explained.
+Typical is tt and the minimum and maximum are over the three corners: tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Every
+converter figure is simulated on the extracted capacitor array, with the other blocks as
+schematics with estimated wire loads. The last column names the run:
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Code error, five DC levels with a 1 MHz interferer | 16 LSB | 2 LSB | 2 LSB | 7 LSB | convert |
-| Power, transistors and sequencer | 0.9 mW | 0.406 mW | | | convert |
-| End-point linearity error, nine inputs, extracted array | 2 LSB | 0.191 LSB | 0.381 LSB | 0.252 LSB | linearity |
-| Model against transistors, linearity error | 1 LSB | 0.102 LSB | 0.301 LSB | 0.122 LSB | linearity |
-| Offset after calibration, bound per bank, 3 samples | 1 LSB | 0.75 LSB | 0.75 LSB | 0.75 LSB | calibration |
-| Calibration time from EN, 3 samples | 10 us | 6.06 us | 6.06 us | 6.06 us | calibration |
-| Trim steps to spare, 20 samples | 1 | 24 | 22 | 25 | trim |
-| Input-referred noise, .noise estimate, extracted array | 1.1 mV | 0.301 mV | 0.245 mV | 0.382 mV | noise |
-| Notch rejection at 1 MHz, 5 samples | 34 dB | 60.5 dB | 59.5 dB | 58.7 dB | notch |
-| SNDR, 20 kHz at -1 dBFS, model of the extracted array | 54 dB | 59.3 dB | 59.7 dB | 58.7 dB | model |
-| Bit-cycle settling (project row) | 0.25 LSB | | 0.0018 LSB | | settling |
-| Hold droop, ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | hold_droop |
-| Offset after an EN drop at full scale, ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB | reenable |
-| Bias start-up (project row) | 1000 ns | 11.3 ns | 12.6 ns | 10.4 ns | bias |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | logic |
-| Routed sequencer: setup slack, hold slack, violations | 0 ns, 0 ns, 0 | 6.69 ns, 0.122 ns, 0 | | | flow |
-| Drawn array alone: linearity of either bank through the extracted capacitances, 5 samples | 2 LSB | 0.136 LSB | 0.125 LSB | 0.150 LSB | array |
-| Drawn array: DRC errors (KLayout and Magic), LVS | 0, match | 0 and 0, match | | | cap_array sign-off |
+- CI: the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that `.ci/run`
+  made in a fresh clone of commit 62d5999, with the bench after the comma. Both verdicts were
+  SIGNOFF PASS.
+- records: `make records` on commit 867f97d, the behavioural model with 20 mismatch draws.
+- spectrum: `make spectrum` on commit SPECTRUM_COMMIT, the whole converter at transistor level.
 
-The power row and the project rows are held at the corners shown. The flow times the slow and
-fast sky130_fd_sc_hd libraries (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V) with a 5%
-derate. More figures (gain error, offset before calibration, area, the crossings of the
-operating range) are in `doc/datasheet.rst`.
+| Parameter | Conditions | Limit | Min | Typ | Max | Run |
+|---|---|---|---|---|---|---|
+| End-point linearity error | nine DC inputs over 90% of full scale | 2 LSB | 0.191 | 0.191 | 0.381 LSB | CI, linearity |
+| Model against transistors | difference of that linearity error | 1 LSB | 0.102 | 0.102 | 0.301 LSB | CI, linearity |
+| Gain error | end points of the linearity bench | | -0.60 | +0.45 | +1.75 % | CI, linearity |
+| Code error | five DC levels with a 0.2 V, 1 MHz interferer | 16 LSB | 2 | 2 | 7 LSB | CI, convert |
+| DNL, INL | every code, worst of 20 draws, model | | 0.231, 0.235 | 0.262, 0.276 | 0.300, 0.327 LSB | records |
+| Offset before calibration | 20 samples per corner, lowest and highest | | -2.21 | | +1.83 LSB | CI, trim |
+| Offset after calibration | bound per bank, 3 samples per corner, noiseless | 1 LSB | | | 0.75 LSB | CI, calibration |
+| Offset after calibration | sigma and worst of 20 x 500 noisy searches, model | | 0.108, 0.414 | 0.129, 0.472 | 0.145, 0.568 LSB | records |
+| Calibration time | EN rise to READY | 10 us | 6.06 | 6.06 | 6.06 us | CI, calibration |
+| Trim steps to spare | 20 samples | 1 | 22 | 24 | 25 | CI, trim |
+| Input-referred noise | .noise estimate | 1.1 mV | 0.245 | 0.301 | 0.382 mV | CI, noise |
+| Rejection of a 1 MHz tone | worst phase, 5 samples | 34 dB | 58.7 | 60.5 | 60.5 dB | CI, notch |
+| SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.7 | 59.3 | 59.7 dB | CI, model |
+| SNDR | 495 kHz at -1 dBFS, worst of 20 draws, model | | 55.6 | 56.0 | 56.3 dB | records |
+| SNDR | 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors | | SPECTRUM_MIN | SPECTRUM_TT | SPECTRUM_MAX dB | spectrum |
+| Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.326 | 0.406 | 0.567 mW | CI, convert |
+| Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0018 LSB | CI, settling |
+| Hold droop | ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | CI, hold_droop |
+| Offset after an EN drop at full scale | ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB | CI, reenable |
+| Bias start-up | supplies rising from zero (project row) | 1000 ns | 10.4 | 11.3 | 12.6 ns | CI, bias |
+| Sequencer bench | failures and unknown outputs | 0 | | 0 and 0 | | CI, logic |
+| Routed sequencer | setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 6.69 ns, 0.122 ns, 0 | | CI, flow |
+| Drawn array alone | linearity of either bank, 5 samples | 2 LSB | 0.125 | 0.136 | 0.150 LSB | CI, array |
+| Drawn array | DRC errors (KLayout and Magic), LVS | 0, match | | 0 and 0, match | | CI, cap_array |
+| Area | drawn array; whole converter estimated | | | 0.069; 0.11 mm2 | | CI, cap_array; estimate |
 
-The transistor benches are noiseless, because ngspice devices make no noise in a transient. The
-offset bound is therefore that of mismatch alone, and the effect of comparator noise on the
-calibration vote is covered by the logic bench's noisy comparator. The noise figure is an
-estimate from `.noise`, with the comparator's latch and preamplifier referred through the gain
-that the preamplifier has reached when the latch fires. What is not met or not built yet is
-listed in `signoff/pending`, which CI prints.
+The flow times the slow and fast sky130_fd_sc_hd libraries (ss at -40 C and 1.60 V, ff at -40 C
+and 1.95 V) with a 5% derate. The transistor benches are noiseless, because ngspice devices make
+no noise in a transient. The noise figure is therefore an estimate from `.noise`, with the
+comparator's latch and preamplifier referred through the gain that the preamplifier has reached
+when the latch fires, and the model carries that noise into the calibration search and the SNDR.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Crossings of the operating range
 
