@@ -7,7 +7,7 @@ CONFIG := signoff/waksar.toml
 # benches and their scripts import the project's own package from the tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all test convert signoff layout crossed clean
+.PHONY: all test convert signoff layout crossed spectrum clean
 
 all: rtl
 
@@ -39,3 +39,16 @@ clean:
 # crossings of the supply and temperature range, outside CI; figures in build/signoff/waksar_crossed
 crossed: rtl layout
 	signoff run crossed/waksar_crossed.toml --only spec -j $(JOBS)
+
+# transistor-level spectrum at tt and fast_hot, outside CI, into records/spectrum.json
+SPECTRUM := build/spectrum
+
+spectrum: rtl layout
+	rm -rf $(SPECTRUM)
+	mkdir -p $(SPECTRUM)
+	git describe --always --dirty > $(SPECTRUM)/model_commit.txt
+	cp $(SPECTRUM)/model_commit.txt $(SPECTRUM)/transistors_commit.txt
+	signoff sim records/spectrum.toml spectrum_model --corner tt,fast_hot --out $(SPECTRUM)/model
+	signoff sim records/spectrum.toml spectrum --corner tt,fast_hot --at chunk=0,1,2,3 --samples 2 \
+		-j $(JOBS) --out $(SPECTRUM)/transistors
+	$(PYTHON) benches/spectrum_record.py $(SPECTRUM) records/spectrum.json

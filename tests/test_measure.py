@@ -41,6 +41,44 @@ def test_sine_scaled_by_two_is_not_read_as_the_same_sndr():
     assert abs(measure.sndr_db(louder_noise, 1.0, frequency) - 56.0) > 5
 
 
+
+def coherent_sine(sndr_db, count=64, cycles=1, noise_scale=1.0):
+    """A sine in bin `cycles` plus noise with no DC and nothing in that bin, at exactly `sndr_db`."""
+    rng = np.random.default_rng(11)
+    tone = 500 * np.sin(2 * np.pi * cycles * np.arange(count) / count + 0.3)
+    spectrum = np.fft.fft(rng.normal(0, 1, count))
+    spectrum[[0, cycles, count - cycles]] = 0
+    noise = np.real(np.fft.ifft(spectrum))
+    noise *= np.sqrt(np.mean(tone ** 2) / np.mean(noise ** 2)) / 10 ** (sndr_db / 20)
+    return tone + noise_scale * noise + 511.5
+
+
+@pytest.mark.parametrize("count, cycles, target", [(64, 1, 58.0), (64, 3, 45.0), (4096, 67, 70.0)])
+def test_coherent_sine_of_known_sndr(count, cycles, target):
+    samples = coherent_sine(target, count, cycles)
+    assert measure.coherent_sndr_db(samples, cycles) == pytest.approx(target, abs=1e-6)
+
+
+def test_coherent_sine_with_twice_the_noise_reads_6_db_lower():
+    samples = coherent_sine(58.0, noise_scale=2.0)
+    assert measure.coherent_sndr_db(samples, 1) == pytest.approx(58.0 - 20 * np.log10(2), abs=1e-6)
+
+
+def test_coherent_reading_fails_on_a_short_record_or_a_tone_out_of_band():
+    with pytest.raises(RecordError):
+        measure.coherent_sndr_db(coherent_sine(58.0, count=16), 1)
+    with pytest.raises(RecordError):
+        measure.coherent_sndr_db(coherent_sine(58.0), 32)
+
+
+def test_spectrum_of_a_full_scale_tone_reads_0_dbfs_in_its_bin():
+    samples = 512 * np.sin(2 * np.pi * 3 * np.arange(64) / 64) + 512
+    spectrum = measure.spectrum_dbfs(samples)
+    assert len(spectrum) == 32
+    assert spectrum[2] == pytest.approx(0.0, abs=1e-9)
+    assert max(np.delete(spectrum, 2)) < -200 + 1e-9
+
+
 @pytest.mark.parametrize("larger_is_worse, expected", [(True, ("slow_cold", 3.0)), (False, ("tt", 1.0))])
 def test_worst_pick_does_not_depend_on_order(larger_is_worse, expected):
     forward = {"tt": 1.0, "slow_cold": 3.0, "fast_hot": 2.0}

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waksar import model
+from waksar import measure, model
 from waksar.measure import LSB_INPUT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,6 +73,26 @@ def test_ideal_converter_sndr_is_quantisation_alone():
     sndr, tone = model.sine_sndr(ideal)
     assert sndr == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.5)
     assert tone == pytest.approx(20e3, rel=0.05)
+
+
+
+def test_record_of_an_ideal_converter_is_the_ideal_code_of_each_boxcar_mean():
+    ideal = model.Parameters(bank_p=np.full((2, 4), 128 * model.UNIT_FF),
+                             bank_n=np.full((2, 4), 128 * model.UNIT_FF))
+    codes, tone = model.sine_record(ideal, 64, 1)
+    times = np.arange(64)[:, None] * 1e-6 + np.arange(4) * 250e-9
+    means = (10 ** (-1 / 20) * 1.2 * np.sin(2 * np.pi * tone * times)).mean(axis=1)
+    assert tone == 15625.0
+    assert codes.tolist() == measure.ideal_code(means).tolist()
+
+
+def test_record_starts_on_the_bank_it_is_told():
+    uneven = model.Parameters(bank_p=np.array([[480.0] * 4, [440.0] * 4]), bank_n=np.full((2, 4), 460.0))
+    first_a, _ = model.sine_record(uneven, 64, 1, first_bank=0)
+    first_b, _ = model.sine_record(uneven, 64, 1, first_bank=1)
+    swapped = model.Parameters(bank_p=uneven.bank_p[::-1].copy(), bank_n=uneven.bank_n)
+    assert first_a.tolist() != first_b.tolist()
+    assert first_b.tolist() == model.sine_record(swapped, 64, 1, first_bank=0)[0].tolist()
 
 
 def test_short_msb_costs_sndr():

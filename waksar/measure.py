@@ -138,6 +138,46 @@ def sndr_db(samples, sample_rate, signal_frequency, leakage_bins=3):
     return float(10 * np.log10(signal / rest))
 
 
+COHERENT_MINIMUM = 32
+
+
+def coherent_sndr_db(samples, signal_bin):
+    """SNDR of a sine with exactly `signal_bin` cycles in the record, without a window.
+
+    Every bin but DC and the tone counts as noise and distortion. A short record such as 64
+    conversions with the tone in bin 1 needs this reading, because the Hann window of sndr_db
+    spreads the tone over the first bins, which that function then zeroes.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < COHERENT_MINIMUM:
+        raise RecordError(f"{count} samples, a coherent spectrum needs {COHERENT_MINIMUM}")
+    if not 0 < signal_bin < count // 2:
+        raise RecordError(f"tone bin {signal_bin} lies outside 1 to {count // 2 - 1}")
+    power = np.abs(np.fft.fft(samples - samples.mean())) ** 2
+    signal = power[signal_bin] + power[count - signal_bin]
+    rest = power.sum() - power[0] - signal
+    if signal <= 0 or rest <= 0:
+        raise RecordError("spectrum has no signal or no noise")
+    return float(10 * np.log10(signal / rest))
+
+
+def spectrum_dbfs(samples, full_scale=CODES / 2, floor_dbfs=-200.0):
+    """Power of bins 1 to count/2 against a full-scale sine of `full_scale` peak, no window.
+
+    A bin with no power at all reads `floor_dbfs`.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    if count < COHERENT_MINIMUM:
+        raise RecordError(f"{count} samples, a coherent spectrum needs {COHERENT_MINIMUM}")
+    power = 2 * np.abs(np.fft.rfft(samples - samples.mean()) / count) ** 2
+    if count % 2 == 0:
+        power[-1] /= 2
+    relative = power[1:] / (full_scale ** 2 / 2)
+    return np.maximum(10 * np.log10(np.maximum(relative, 1e-300)), floor_dbfs)
+
+
 def worst(figures, larger_is_worse=True):
     """Worst of named figures, as (name, value); ties go to the first name in sort order."""
     if not figures:

@@ -279,21 +279,31 @@ def boxcar_response(parameters, frequency, amplitude, phase, common_mode=0.9, ba
     return node_p - node_n
 
 
-def sine_sndr(parameters, frequency=20e3, level_dbfs=-1.0, count=4096, seed=1):
-    """SNDR of a coherent tone near `frequency`, converted at 1 MS/s with the boxcar in front."""
+def sine_record(parameters, count, cycles, level_dbfs=-1.0, first_bank=0, rng=None, common_mode=0.9):
+    """Codes of a tone with exactly `cycles` periods in `count` conversions at 1 MS/s.
+
+    Conversion j takes its four samples at j us + k 250 ns, k = 0 to 3, on bank (first_bank + j) mod 2.
+    Returns the codes and the tone's frequency.
+    """
     rate = 1e6
-    cycles = int(round(frequency / rate * count)) | 1
     tone = cycles / count * rate
     amplitude = 10 ** (level_dbfs / 20) * parameters.vref
-    rng = np.random.default_rng(seed)
-    codes = np.empty(count)
+    codes = np.empty(count, dtype=int)
     nodes = [SharedNodes(parameters, bank) for bank in (0, 1)]
     for index in range(count):
+        bank = (first_bank + index) % 2
         times = index / rate + np.arange(4) * 250e-9
         value = amplitude * np.sin(2 * np.pi * tone * times)
-        codes[index], _ = convert(parameters, 0.9 + value / 2, 0.9 - value / 2, index % 2, rng,
-                                  nodes[index % 2])
-    return sndr_db(codes, rate, tone), tone
+        codes[index], _ = convert(parameters, common_mode + value / 2, common_mode - value / 2, bank, rng,
+                                  nodes[bank])
+    return codes, tone
+
+
+def sine_sndr(parameters, frequency=20e3, level_dbfs=-1.0, count=4096, seed=1):
+    """SNDR of a coherent tone near `frequency`, converted at 1 MS/s with the boxcar in front."""
+    cycles = int(round(frequency / 1e6 * count)) | 1
+    codes, tone = sine_record(parameters, count, cycles, level_dbfs, rng=np.random.default_rng(seed))
+    return sndr_db(codes, 1e6, tone), tone
 
 
 def unit_capacitance_ff(folder, header):
