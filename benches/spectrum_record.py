@@ -23,41 +23,48 @@ CONVERSIONS = 64
 CYCLES = 1
 NOISELESS = "The transistor record is noiseless, because ngspice devices make no noise in a transient."
 
+# The record is taken at seed 1, which must be complete at every corner. signoff runs no fewer
+# than two samples, and the other seed's record is kept only where all of its chunks finished.
+SEED = 1
+
 
 def read_results(runs, name):
-    """The file `name` of every run folder under `runs`; a folder without one fails."""
+    """The file `name` of every run folder under `runs`, and the folders that wrote none."""
     folders = sorted(path for path in runs.glob("*") if path.is_dir())
     if not folders:
         raise RecordError(f"{runs}: no runs")
-    missing = [folder.name for folder in folders if not (folder / name).is_file()]
-    if missing:
-        raise RecordError(f"{runs}: no {name} in {', '.join(missing)}")
-    return [json.loads((folder / name).read_text()) for folder in folders]
+    found = [json.loads((folder / name).read_text()) for folder in folders if (folder / name).is_file()]
+    return found, [folder.name for folder in folders if not (folder / name).is_file()]
 
 
 def transistor_records(folder):
+    """Complete records by (corner, seed), the incomplete ones, and the runs without a result."""
+    found, failed = read_results(folder / "transistors" / "spec" / "spectrum", "chunk.json")
     chunks = {}
-    for chunk in read_results(folder / "transistors" / "spec" / "spectrum", "chunk.json"):
+    for chunk in found:
         key = (chunk["corner"], chunk["seed"])
         if chunk["chunk"] in chunks.setdefault(key, {}):
             raise RecordError(f"chunk {chunk['chunk']} of {key} appears twice")
         chunks[key][chunk["chunk"]] = chunk
 
-    records = {}
+    records, incomplete = {}, []
     for key, parts in sorted(chunks.items()):
         if sorted(parts) != list(range(CHUNKS)):
-            raise RecordError(f"{key[0]}, seed {key[1]}: chunks {sorted(parts)}, expected 0 to {CHUNKS - 1}")
+            incomplete.append(f"{key[0]}, seed {key[1]}: chunks {sorted(parts)} of 0 to {CHUNKS - 1}")
+            continue
         codes = [code for index in range(CHUNKS) for code in parts[index]["codes"]]
         if len(codes) != CONVERSIONS:
             raise RecordError(f"{key[0]}, seed {key[1]}: {len(codes)} codes, expected {CONVERSIONS}")
         records[key] = {"codes": codes,
                         "chunk_cpu_seconds": [parts[index]["cpu_seconds"] for index in range(CHUNKS)]}
-    return records
+    return records, incomplete, failed
 
 
 def model_records(folder):
-    records = read_results(folder / "model" / "spec" / "spectrum_model", "model.json")
-    return {record["corner"]: record for record in records}
+    found, failed = read_results(folder / "model" / "spec" / "spectrum_model", "model.json")
+    if failed:
+        raise RecordError(f"model runs without a result: {', '.join(failed)}")
+    return {record["corner"]: record for record in found}
 
 
 def reading(codes):
@@ -75,15 +82,13 @@ def commit(folder, side):
 def main(folder, output):
     config = tomllib.loads((ROOT / CONFIG).read_text())
     corners = {corner["name"]: corner for corner in config["corner"]}
-    transistors = transistor_records(folder)
+    transistors, incomplete, failed = transistor_records(folder)
     models = model_records(folder)
 
-    seeds = {}
-    for corner, seed in transistors:
-        seeds.setdefault(corner, []).append(seed)
-    if sorted(seeds) != sorted(corners) or sorted(models) != sorted(corners):
-        raise RecordError(f"corners of {CONFIG}: {sorted(corners)}; transistor records at {sorted(seeds)}, "
-                          f"model records at {sorted(models)}")
+    missing = [name for name in corners if (name, SEED) not in transistors or name not in models]
+    if missing:
+        raise RecordError(f"no complete record at seed {SEED}, or no model record, at {', '.join(missing)}; "
+                          f"incomplete: {incomplete or 'none'}; runs without a result: {failed or 'none'}")
 
     newest = max(path.stat().st_mtime for path in folder.glob("*/spec/*/*/*.json"))
     result = {
@@ -92,8 +97,11 @@ def main(folder, output):
                    "tone_bin": CYCLES, "level_dbfs": -1.0, "sample_spacing_ns": 250, "window": "rectangular",
                    "spectrum": "bins 1 to 32, power against a full-scale sine", "floor_dbfs": -200.0},
         "noise": NOISELESS,
+        "seed": SEED,
         "commit": {"transistors": commit(folder, "transistors"), "model": commit(folder, "model")},
         "date": time.strftime("%Y-%m-%d", time.gmtime(newest)),
+        "incomplete": incomplete,
+        "runs_without_a_result": failed,
         "corners": {},
     }
     total_cpu = 0.0
@@ -105,8 +113,9 @@ def main(folder, output):
                                      "comparator_node_mv": round(model["comparator_node_mv"], 4),
                                      "sampling_input_mv": round(model["sampling_input_mv"], 4)},
                            "unit_ff": round(model["unit_ff"], 4)}}
-        for seed in sorted(seeds[name]):
-            record = transistors[(name, seed)]
+        for (corner_name, seed), record in sorted(transistors.items()):
+            if corner_name != name:
+                continue
             cpu = sum(record["chunk_cpu_seconds"])
             total_cpu += cpu
             entry["transistors"][str(seed)] = {**reading(record["codes"]), "cpu_seconds": round(cpu, 1),
@@ -123,7 +132,10 @@ def main(folder, output):
             apart = int(np.max(np.abs(np.array(record["codes"]) - np.array(model["codes"]))))
             print(f"{name:10} {seed:>5} {record['sndr_db']:9.2f} dB {model['sndr_db']:5.2f} dB "
                   f"{model['noisy']['sndr_db']:10.2f} dB {apart:12d} {record['cpu_seconds'] / 60:6.1f} min")
-    print(f"transistor CPU time, summed over chunks: {total_cpu / 3600:.2f} h; record written to {output}")
+    for line in incomplete + [f"no result: {name}" for name in failed]:
+        print(f"left out, {line}")
+    print(f"transistor CPU time of the complete records, summed over chunks: {total_cpu / 3600:.2f} h; "
+          f"record written to {output}")
 
 
 if __name__ == "__main__":
