@@ -200,3 +200,13 @@ Convert bench stopped at a crossing of the operating range
 Mismatch samples ran at one crossing only
    The crossed configuration gave the trim and notch rows their samples without naming corners,
    and signoff ran the samples at the first crossing alone. Both rows now list every crossing.
+
+The SNDR reading lost the tone of a 64-conversion record
+   The spectrum record has its tone in bin 1 of 64 conversions, and sndr_db first applies a Hann
+   window, which spreads the tone over bins 0 to 2, and then zeroes bins 0 to 3. A record that
+   the coherent reading puts at 60.7 dB read 1.1 dB. The record is now read by
+   coherent_sndr_db, without a window and with every bin but DC and the tone as noise.
+
+signoff runs no fewer than two mismatch samples
+   The spectrum chunks were to run at one fixed seed, but a row with samples needs two or more,
+   and so does --samples. The record is taken at seeds 1 and 2, and seed 1 must be complete.
