@@ -209,4 +209,6 @@ The SNDR reading lost the tone of a 64-conversion record
 
 signoff runs no fewer than two mismatch samples
    The spectrum chunks were to run at one fixed seed, but a row with samples needs two or more,
-   and so does --samples. The record is taken at seeds 1 and 2, and seed 1 must be complete.
+   and so does --samples. The record is taken at seeds 1 and 2, and seed 1 must be complete. In
+   the first record every seed-2 run ended on a SIGTERM (exit code -15) while the seed-1 runs went
+   on, so that record holds seed 1 alone and lists the eight runs that gave no result.
