@@ -41,6 +41,7 @@ crossed: rtl layout
 	signoff run crossed/waksar_crossed.toml --only spec -j $(JOBS)
 
 # transistor-level spectrum at tt and fast_hot, outside CI, into records/spectrum.json
+# A failed run of the second seed is listed in the record, while seed 1 must be complete.
 SPECTRUM := build/spectrum
 
 spectrum: rtl layout
@@ -49,7 +50,6 @@ spectrum: rtl layout
 	git describe --always --dirty > $(SPECTRUM)/model_commit.txt
 	cp $(SPECTRUM)/model_commit.txt $(SPECTRUM)/transistors_commit.txt
 	signoff sim records/spectrum.toml spectrum_model --corner tt,fast_hot --out $(SPECTRUM)/model
-	# a failed run of the second seed is listed in the record, and seed 1 must be complete
 	signoff sim records/spectrum.toml spectrum --corner tt,fast_hot --at chunk=0,1,2,3 --samples 2 \
 		-j $(JOBS) --out $(SPECTRUM)/transistors || echo "spectrum: some runs failed"
 	$(PYTHON) benches/spectrum_record.py $(SPECTRUM) records/spectrum.json
