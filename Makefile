@@ -7,7 +7,7 @@ CONFIG := signoff/waksar.toml
 # benches and their scripts import the project's own package from the tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all test convert signoff layout crossed records clean
+.PHONY: all test convert signoff layout crossed records spectrum clean
 
 all: rtl
 
@@ -48,3 +48,17 @@ records: layout
 	signoff sim records/records.toml model_records --corner tt,slow_cold,fast_hot -j $(RECORDS_JOBS) --out build/records
 	$(PYTHON) records/model_gather.py build/records doc/records/model_records.json
 	$(PYTHON) doc/plots.py records
+
+# transistor-level spectrum at tt and fast_hot, outside CI, into doc/records/spectrum.json
+# A failed run of the second seed is listed in the record, while seed 1 must be complete.
+SPECTRUM := build/spectrum
+
+spectrum: rtl layout
+	rm -rf $(SPECTRUM)
+	mkdir -p $(SPECTRUM)
+	git describe --always --dirty > $(SPECTRUM)/model_commit.txt
+	cp $(SPECTRUM)/model_commit.txt $(SPECTRUM)/transistors_commit.txt
+	signoff sim records/spectrum.toml spectrum_model --corner tt,fast_hot --out $(SPECTRUM)/model
+	signoff sim records/spectrum.toml spectrum --corner tt,fast_hot --at chunk=0,1,2,3 --samples 2 \
+		-j $(JOBS) --out $(SPECTRUM)/transistors || echo "spectrum: some runs failed"
+	$(PYTHON) benches/spectrum_record.py $(SPECTRUM) doc/records/spectrum.json

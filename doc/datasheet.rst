@@ -15,8 +15,9 @@ run make the figures, and each line names its own:
   (convert, linearity and so on), model figures by the ``model`` bench.
 * records: ``make records`` on commit 867f97d (2026-12-21, 04:10 UTC), the behavioural model at
   the three corners with 20 mismatch draws, outside CI.
-* spectrum: ``make spectrum`` on commit SPECTRUM_COMMIT, the whole converter at transistor level
-  on a coherent sine, outside CI.
+* spectrum: ``make spectrum`` on commits 0656a06 (transistors) and e8ca2de (model), whose
+  circuits are those of the CI run (2026-12-21), the whole converter at transistor level on a
+  coherent sine, outside CI.
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
 1.98 V, 125 C, low R and C). In the table below, typical is tt and the minimum and maximum are
@@ -192,10 +193,10 @@ Characteristics
      - dB
      - records
    * - SNDR
-     - 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors, one mismatch seed
-     - SPECTRUM_MIN
-     - SPECTRUM_TT
-     - SPECTRUM_MAX
+     - 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors, one mismatch seed, tt and fast_hot only
+     - 60.8
+     - 61.0
+     - 61.0
      - dB
      - spectrum
    * - Rejection of a 1 MHz tone
@@ -409,7 +410,48 @@ tone at 500 kHz less its frequency.
 Transistor spectrum
 -------------------
 
-SPECTRUM_TEXT
+``make spectrum`` converts a coherent sine at -1 dBFS, one cycle in 64 conversions (15.625 kHz),
+on the whole converter at transistor level with its sequencer in the loop and the extracted
+array. The record is cut into four chunks of 16 conversions that run side by side. Each chunk
+starts from its own calibration with the kit's mismatch at seed 1, and its tone is shifted in
+phase so that its conversions are those of the whole record. Every chunk at a corner found the
+same trim code (32 at tt, 31 at fast_hot). The model converts the same tone at the same sample
+instants with that corner's unit capacitance and the extracted array, without mismatch. The
+record is coherent, so the spectrum is read without a window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast_hot
+   * - SNDR, transistors (noiseless)
+     - 60.96 dB
+     - 60.77 dB
+   * - SNDR, model, noiseless
+     - 60.52 dB
+     - 59.58 dB
+   * - SNDR, model with comparator and sampling noise
+     - 59.82 dB
+     - 59.47 dB
+   * - Largest code difference, transistors against model
+     - 4
+     - 4
+   * - CPU time of the four transistor chunks
+     - 183 min
+     - 181 min
+
+The transistors make no noise in a transient, so their SNDR holds quantisation, mismatch and
+distortion alone, and the model with noise shows what the noise costs. fast_hot is the corner
+where the model's SNDR is worst in CI. The transistor codes span about 0.8% more than the
+model's, while a sine fit at tt gives both records the same phase, and that gain accounts for the
+differences of up to 4 codes. The seed-1 chunks took 6.07 CPU hours in all, about 2 CPU minutes
+per simulated microsecond, and 68 minutes of wall time on 8 cores. The configuration also runs a
+second mismatch seed, because signoff takes no fewer than two samples. In this run those eight
+runs were stopped early to leave the cores to seed 1, so they give no figure, and the results
+file lists them.
+
+.. image:: records/spectrum.png
 
 Boxcar response
 ---------------

@@ -206,3 +206,15 @@ Trim bench read a half step of zero
    the control block. ngspice evaluated that as true for every point, so all three bisections ran
    with the half step on, the half step read 0 mV and the offset moved by half a step. The
    points are now numbers (116 stands for code 16 with the half step) and compared with ``=``.
+
+The SNDR reading lost the tone of a 64-conversion record
+   The spectrum record has its tone in bin 1 of 64 conversions, and sndr_db first applies a Hann
+   window, which spreads the tone over bins 0 to 2, and then zeroes bins 0 to 3. A record that
+   the coherent reading puts at 60.7 dB read 1.1 dB. The record is now read by
+   coherent_sndr_db, without a window and with every bin but DC and the tone as noise.
+
+signoff runs no fewer than two mismatch samples
+   The spectrum chunks were to run at one fixed seed, but a row with samples needs two or more,
+   and so does --samples. The record is taken at seeds 1 and 2, and seed 1 must be complete. In
+   the first record the seed-2 runs were stopped early to leave the cores to seed 1, so that record
+   holds seed 1 alone and lists the eight runs that gave no result.

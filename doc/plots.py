@@ -4,7 +4,7 @@
     python3 doc/plots.py records
 
 Each LOG is the output of the linearity bench at that corner (its point_0 .. point_8 lines). The
-word records draws the model records from doc/records/model_records.json into doc/records/.
+word records draws the model records and the transistor spectrum from doc/records/ into doc/records/.
 """
 
 import json
@@ -22,6 +22,7 @@ from waksar.measure import LSB_INPUT  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RECORDS = HERE / "records" / "model_records.json"
+SPECTRUM = HERE / "records" / "spectrum.json"
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
 
@@ -143,12 +144,36 @@ def calibration(corners):
     save(figure, "calibration.png")
 
 
+def spectrum(path=SPECTRUM):
+    try:
+        record = json.loads(Path(path).read_text())
+        corners, seed = record["corners"], str(record["seed"])
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"{path}: {error}") from None
+    figure, panels = plt.subplots(1, len(corners), figsize=(7, 3), sharey=True)
+    for axes, (corner, run) in zip(np.atleast_1d(panels), corners.items()):
+        transistors, modelled = run["transistors"][seed], run["model"]
+        bins = np.arange(1, len(transistors["spectrum_dbfs"]) + 1)
+        axes.plot(bins, transistors["spectrum_dbfs"], marker="o", markersize=2.5, linewidth=0.8,
+                  color=COLOURS.get(corner), label=f"transistors, {transistors['sndr_db']:.1f} dB")
+        axes.plot(bins, modelled["spectrum_dbfs"], marker="x", markersize=3, linestyle="none",
+                  color="black", label=f"model, {modelled['sndr_db']:.1f} dB")
+        axes.set_ylim(-120, 5)
+        axes.set_xlabel("bin (15.625 kHz)")
+        axes.set_title(f"{corner}, 64 codes, noiseless", fontsize=9)
+        axes.legend(fontsize=6, loc="upper right")
+        axes.grid(linewidth=0.3)
+    np.atleast_1d(panels)[0].set_ylabel("power (dBFS)")
+    save(figure, "spectrum.png")
+
+
 def records(path=RECORDS):
     corners = read_records(path)
     calibration(corners)
     code_linearity(corners)
     sndr(corners)
     boxcar_records(corners)
+    spectrum()
 
 
 def main():

@@ -73,7 +73,8 @@ schematics with estimated wire loads. The last column names the run:
   made in a fresh clone of commit 62d5999, with the bench after the comma. Both verdicts were
   SIGNOFF PASS.
 - records: `make records` on commit 867f97d, the behavioural model with 20 mismatch draws.
-- spectrum: `make spectrum` on commit SPECTRUM_COMMIT, the whole converter at transistor level.
+- spectrum: `make spectrum` on commits 0656a06 and e8ca2de (the circuits of the CI run), the whole
+  converter at transistor level at tt and fast_hot, one mismatch seed.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Run |
 |---|---|---|---|---|---|---|
@@ -91,7 +92,7 @@ schematics with estimated wire loads. The last column names the run:
 | Rejection of a 1 MHz tone | worst phase, 5 samples | 34 dB | 58.7 | 60.5 | 60.5 dB | CI, notch |
 | SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.7 | 59.3 | 59.7 dB | CI, model |
 | SNDR | 495 kHz at -1 dBFS, worst of 20 draws, model | | 55.6 | 56.0 | 56.3 dB | records |
-| SNDR | 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors | | SPECTRUM_MIN | SPECTRUM_TT | SPECTRUM_MAX dB | spectrum |
+| SNDR | 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors | | 60.8 | 61.0 | 61.0 dB | spectrum |
 | Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.326 | 0.406 | 0.567 mW | CI, convert |
 | Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0018 LSB | CI, settling |
 | Hold droop | ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | CI, hold_droop |
