@@ -11,7 +11,7 @@ extracted array, with the other blocks as schematics with estimated wire loads. 
 run make the figures, and each line names its own:
 
 * CI: the whole ``signoff run`` of ``signoff/waksar.toml`` and ``signoff/cap_array.toml`` that
-  ``.ci/run`` made in a fresh clone of commit 62d5999. Transistor benches are named by their bench
+  ``.ci/run`` made in a fresh clone of commit a3293fa. Transistor benches are named by their bench
   (convert, linearity and so on), model figures by the ``model`` bench.
 * records: ``make records`` on commit 867f97d (2026-12-21, 04:10 UTC), the behavioural model at
   the three corners with 20 mismatch draws, outside CI.
@@ -180,8 +180,8 @@ Characteristics
      - CI, noise
    * - SNDR
      - 20 kHz at -1 dBFS, worst of 10 draws, model
-     - 58.7
-     - 59.3
+     - 58.9
+     - 59.2
      - 59.7
      - dB
      - CI, model
@@ -357,7 +357,8 @@ throughout. The preamplifier is taken as settled within the two cycles after eac
 The model runs the trim bench's own deck with the kit's mismatch at each seed, so seed n gives the
 offset of sample n of the CI trim row. That was compared for the first eight samples at tt, which
 agree to the last printed digit. The ``model`` bench in CI prints the same statistics over 10
-seeds and 200 searches each.
+seeds and 200 searches each: a sigma of 0.128, 0.108 and 0.148 LSB and a worst of 0.472, 0.336 and
+0.568 LSB at tt, slow_cold and fast_hot.
 
 .. image:: records/calibration.png
 
@@ -383,9 +384,9 @@ Noise and dynamic range
      - 0.137 mV
      - CI, noise
    * - SNDR, 20 kHz at -1 dBFS, worst of 10 mismatch draws
-     - 59.3 dB
+     - 59.2 dB
      - 59.7 dB
-     - 58.7 dB
+     - 58.9 dB
      - CI, model
    * - SNDR, 20 kHz at -1 dBFS, worst of 20 draws
      - 59.2 dB
@@ -502,8 +503,8 @@ Crossings of the operating range
 
 The locked corners pair the slow process with the low supply and the fast one with the high
 supply. ``make crossed`` runs the shortest bench of each block and the whole converter at the
-crossings that they leave out, outside CI. The figures below are from one such run on the
-circuits of commit 62d5999, those of the CI run above. Its configuration held the mismatch
+crossings that they leave out, outside CI. The figures below are from one such run on commit
+62d5999, whose circuits are those of the CI run above. Its configuration held the mismatch
 samples of trim (20) and notch (5) at the first crossing only, so those rows at the other three
 come from ``signoff sim`` runs of the same configuration and commit, which now lists every
 crossing for them.

@@ -70,7 +70,7 @@ converter figure is simulated on the extracted capacitor array, with the other b
 schematics with estimated wire loads. The last column names the run:
 
 - CI: the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that `.ci/run`
-  made in a fresh clone of commit 62d5999, with the bench after the comma. Both verdicts were
+  made in a fresh clone of commit a3293fa, with the bench after the comma. Both verdicts were
   SIGNOFF PASS.
 - records: `make records` on commit 867f97d, the behavioural model with 20 mismatch draws.
 - spectrum: `make spectrum` on commits 0656a06 and e8ca2de (the circuits of the CI run), the whole
@@ -90,7 +90,7 @@ schematics with estimated wire loads. The last column names the run:
 | Trim steps to spare | 20 samples | 1 | 22 | 24 | 25 | CI, trim |
 | Input-referred noise | .noise estimate | 1.1 mV | 0.245 | 0.301 | 0.382 mV | CI, noise |
 | Rejection of a 1 MHz tone | worst phase, 5 samples | 34 dB | 58.7 | 60.5 | 60.5 dB | CI, notch |
-| SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.7 | 59.3 | 59.7 dB | CI, model |
+| SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.9 | 59.2 | 59.7 dB | CI, model |
 | SNDR | 495 kHz at -1 dBFS, worst of 20 draws, model | | 55.6 | 56.0 | 56.3 dB | records |
 | SNDR | 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors | | 60.8 | 61.0 | 61.0 dB | spectrum |
 | Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.326 | 0.406 | 0.567 mW | CI, convert |
@@ -161,22 +161,25 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The whole CI run of commit 62d5999 took 124 minutes on 8 cores with `signoff run -j 8`. That is
-far over the 30 minutes aimed at, and over the 120 minutes that CI allows, because the
-`make crossed` run and a few other simulations shared the machine for its first 70 minutes, so
-every run below took about twice as long as it does alone. The times are the wall time of each
-run in that CI run.
+The fresh-clone run of `.ci/run` on commit a3293fa took 103 minutes on 8 cores with
+`signoff run -j 8` and nothing else on the machine: 3 minutes to build and test, 87 minutes for
+the rows of `signoff/waksar.toml`, 13 minutes for its three planted faults and 3 minutes for
+`signoff/cap_array.toml`. That is far over the 30 minutes aimed at. The times below are the wall
+time of each run in that CI run.
 
 | Bench | Simulated time | Time a run | Runs in CI |
 |---|---|---|---|
-| convert | 10.9 us | 45 to 47 min | 3 |
-| calibration | 9.9 us | up to 42 min | 9 |
-| linearity | 14.9 us | 54 to 55 min | 3 |
-| reenable | 17.95 us | 32 min | 1 |
-| trim | 12 bisection steps and a 6-step search | 13 to 88 s | 60 |
-| notch | four 1.06 us runs | 72 to 100 s | 15 |
-| hold_droop, settling | two and three short transients | 35 to 45 s | 1 each |
-| noise, model, sharing, bias | .noise and short transients | 10 to 32 s | 3 each |
-| logic | RTL | 3 s | 1 |
-| flow | stock OpenROAD flow | 6 min | 1 |
-| cap_array sign-off | layout, extraction, DRC, LVS, 15 array runs, one layout fault | 1.7 min | 1 |
+| convert | 10.9 us | 23 to 24 min | 3 |
+| calibration | 9.9 us | 22 to 23 min | 9 |
+| linearity | 14.9 us | 33 min | 3 |
+| reenable | 17.95 us | 33 min | 1 |
+| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 5.3 min | 3 |
+| trim | three 12-step bisections and a 6-step search | 18 to 32 s | 60 |
+| notch | four 1.06 us runs | 87 to 111 s | 15 |
+| noise | .noise and short transients | 21 to 24 s | 3 |
+| logic | RTL | seconds | 1 |
+| flow | stock OpenROAD flow | about 7 min | 1 |
+| cap_array sign-off | layout, extraction, DRC, LVS, 15 array runs, one layout fault | 3 min | 1 |
+
+`make records` takes about 15 minutes on three cores, and `make spectrum` about 70 minutes on
+eight cores for one mismatch seed (6.1 CPU hours).
