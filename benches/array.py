@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from waksar import model, ngspice
-from waksar.measure import RecordError, code_with_residue, endpoint_inl
+from waksar import bench, model, ngspice
+from waksar.measure import code_with_residue, endpoint_inl
 
 
 def main():
@@ -33,15 +33,10 @@ def main():
     # matching that this sample drew: the MSB against the rest of its DAC, and the LSB unit
     for side in "pn":
         bits = [pairs[(f"dac{side}", f"b{side}{bit}")] for bit in model.BIT_NAMES]
-        print(f"msb_ratio_{side} = {bits[0] / sum(bits[1:]):.6f}")
-        print(f"lsb_unit_{side}_ff = {bits[8]:.4f}")
-    print(f"inl_bank_a_lsb = {inl['a']:.4f}")
-    print(f"inl_bank_b_lsb = {inl['b']:.4f}")
-    print(f"inl_lsb = {max(inl.values()):.4f}")
+        bench.print_figures({f"msb_ratio_{side}": bits[0] / sum(bits[1:])}, digits=6)
+        bench.print_figures({f"lsb_unit_{side}_ff": bits[8]})
+    bench.print_figures({"inl_bank_a_lsb": inl["a"], "inl_bank_b_lsb": inl["b"], "inl_lsb": max(inl.values())})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, RecordError, KeyError, ValueError) as error:
-        sys.exit(f"array: {error}")
+    bench.run("array", main)

@@ -1,10 +1,10 @@
 """Offset bound of each bank from the calibration bench's four conversions."""
 
 import os
-import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, print_offset_report, valid_codes
+from waksar import bench
+from waksar.measure import print_offset_report, valid_codes
 
 # bank and input level, in LSB, of the four valid codes in order
 CONVERSIONS = [("b", -0.75), ("a", -0.75), ("b", 0.75), ("a", 0.75)]
@@ -18,7 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, ValueError, KeyError) as error:
-        sys.exit(f"calibration: {error}")
+    bench.run("calibration", main)

@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from waksar import bench
 from waksar.measure import RecordError, ideal_code, valid_codes
 from waksar.sequencer_power import PowerError, sequencer_mw
 
@@ -20,9 +21,7 @@ def power(folder):
     logic_mw = sequencer_mw(folder / "sequencer.vcd", os.environ.get("SIGNOFF_PROCESS", "tt"),
                             float(os.environ.get("SIGNOFF_VDD", "1.8")), work=folder,
                             start_ns=CONVERSION_START_NS)
-    print(f"analog_power_mw = {analog_mw:.4f}")
-    print(f"sequencer_mw = {logic_mw:.4f}")
-    print(f"power_mw = {analog_mw + logic_mw:.4f}")
+    bench.print_figures({"analog_power_mw": analog_mw, "sequencer_mw": logic_mw, "power_mw": analog_mw + logic_mw})
 
 
 def main():
@@ -35,14 +34,11 @@ def main():
         expected = int(ideal_code(level))
         errors.append(abs(code - expected))
         print(f"level {level:+.2f} V at {time * 1e6:.3f} us: code {code}, ideal {expected}", file=sys.stderr)
-    for index, (_, code) in enumerate(codes):
-        print(f"code_{index} = {code}")
-    print(f"code_error_lsb = {max(errors)}")
+    figures = {f"code_{index}": code for index, (_, code) in enumerate(codes)}
+    figures["code_error_lsb"] = max(errors)
+    bench.print_figures(figures)
     power(folder)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, PowerError, ValueError, KeyError) as error:
-        sys.exit(f"convert: {error}")
+    bench.run("convert", main, PowerError)

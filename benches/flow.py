@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from waksar import bench
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
@@ -54,14 +56,10 @@ def main():
     antenna = metric(route, "detailedroute__antenna__violating__nets")
     print(f"flow: {antenna:g} nets with antenna violations after routing", file=sys.stderr)
 
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"drc_violations = {violations:g}")
+    if violations != int(violations):
+        raise FlowError(f"{route}: a violation count of {violations}")
+    bench.print_figures({"setup_slack_ns": setup, "hold_slack_ns": hold, "drc_violations": int(violations)})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FlowError, OSError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("flow", main, FlowError, OSError)

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from waksar import model, ngspice
-from waksar.measure import RecordError, code_with_residue, endpoint_inl, valid_codes
+from waksar import bench, model, ngspice
+from waksar.measure import code_with_residue, endpoint_inl, valid_codes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,15 +52,10 @@ def main():
 
     inl = endpoint_inl(inputs, points)
     model_inl = endpoint_inl(inputs, modelled)
-    for index, point in enumerate(points):
-        print(f"point_{index} = {point:.4f}")
-    print(f"inl_lsb = {inl:.4f}")
-    print(f"model_inl_lsb = {model_inl:.4f}")
-    print(f"model_difference_lsb = {abs(inl - model_inl):.4f}")
+    figures = {f"point_{index}": point for index, point in enumerate(points)}
+    figures.update(inl_lsb=inl, model_inl_lsb=model_inl, model_difference_lsb=abs(inl - model_inl))
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, ngspice.SimulationError, KeyError, ValueError) as error:
-        sys.exit(f"linearity: {error}")
+    bench.run("linearity", main)

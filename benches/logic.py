@@ -4,8 +4,9 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
+
+from waksar import bench
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "waksar_sequencer.sv"
@@ -27,17 +28,17 @@ def run(command, log):
     return result.stdout
 
 
-def figure(name, bench, work):
-    source = BENCHES[bench][1]
-    image = work / f"{bench}.vvp"
+def figure(name, testbench, work):
+    source = BENCHES[testbench][1]
+    image = work / f"{testbench}.vvp"
     run(["iverilog", "-g2012", "-o", str(image), str(source), str(SEQUENCER)],
-        work / f"{bench}.build.log")
-    output = run(["vvp", "-n", str(image)], work / f"{bench}.log")
+        work / f"{testbench}.build.log")
+    output = run(["vvp", "-n", str(image)], work / f"{testbench}.log")
 
     # The testbench prints its count last, just before $finish
     found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
     if len(found) != 1 or "$finish called" not in output:
-        raise BenchError(f"{bench} ended without its count, see {work / (bench + '.log')}")
+        raise BenchError(f"{testbench} ended without its count, see {work / (testbench + '.log')}")
     return int(found[0])
 
 
@@ -48,14 +49,8 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
 
-    figures = {name: figure(name, bench, work) for bench, (name, _) in BENCHES.items()}
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    bench.print_figures({name: figure(name, testbench, work) for testbench, (name, _) in BENCHES.items()})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("logic", main, BenchError, OSError)

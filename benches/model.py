@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from waksar import model
+from waksar import bench, model
 from waksar.measure import LSB_NODE, worst
-from waksar.ngspice import SimulationError, signoff_includes
+from waksar.ngspice import signoff_includes
 from waksar.noise import measure as measure_noise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,20 +51,14 @@ def main():
     name, value = worst(sndr, larger_is_worse=False)
     print(f"worst SNDR at {name}, tone {tone:.0f} Hz", file=sys.stderr)
 
-    print(f"sndr_db = {value:.3f}")
-    print(f"sndr_nominal_db = {nominal:.3f}")
-    print(f"calibrated_offset_mean_lsb = {after.mean():.4f}")
-    print(f"calibrated_offset_sigma_lsb = {after.std():.4f}")
-    print(f"calibrated_offset_worst_lsb = {np.max(np.abs(after)):.4f}")
-    print(f"uncalibrated_offset_worst_lsb = {np.max(np.abs(calibration.before())):.3f}")
-    print(f"unit_ff = {unit_ff:.4f}")
-    print(f"unit_sigma_pct = {100 * unit_sigma:.4f}")
-    print(f"comparator_node_mv = {noise['comparator_node_mv']:.4f}")
-    print(f"sampling_input_mv = {noise['sampling_input_mv']:.4f}")
+    bench.print_figures({"sndr_db": value, "sndr_nominal_db": nominal, "calibrated_offset_mean_lsb": after.mean(),
+                         "calibrated_offset_sigma_lsb": after.std(),
+                         "calibrated_offset_worst_lsb": np.max(np.abs(after)),
+                         "uncalibrated_offset_worst_lsb": np.max(np.abs(calibration.before())),
+                         "unit_ff": unit_ff, "unit_sigma_pct": 100 * unit_sigma,
+                         "comparator_node_mv": noise["comparator_node_mv"],
+                         "sampling_input_mv": noise["sampling_input_mv"]})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, KeyError) as error:
-        sys.exit(f"model: {error}")
+    bench.run("model", main)

@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from waksar.measure import RecordError, print_offset_report, valid_codes
+from waksar import bench
+from waksar.measure import print_offset_report, valid_codes
 
 # two full-scale codes before EN fell, then bank and input level, in LSB, after the new search
 FULL_SCALE_CODES = 2
@@ -20,7 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, ValueError, KeyError) as error:
-        sys.exit(f"reenable: {error}")
+    bench.run("reenable", main)

@@ -1,12 +1,11 @@
 """Converter gain set by the extracted array and the switch junctions on each bank top plate."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from waksar import model, ngspice
+from waksar import bench, model, ngspice
 
 BANK_CAPACITORS = 4
 
@@ -76,20 +75,14 @@ def main():
 
     # a bank capacitor unit with its own share of strap, as the DAC's MSB units are drawn
     unit = pairs[("dacp", "bp8")] / 256
-    gains = {}
+    gains, figures = {}, {}
     for bank, name in enumerate("ab"):
-        gains[name], share = gain(parameters, bank, common_mode)
-        print(f"sharing_gain_{name} = {share:.5f}")
+        gains[name], figures[f"sharing_gain_{name}"] = gain(parameters, bank, common_mode)
     error = max(gains.values(), key=lambda value: abs(value - 1)) - 1
-    print(f"junction_ff = {junction:.3f}")
-    print(f"unit_with_strap_ff = {unit:.4f}")
-    print(f"gain_error_pct = {100 * error:.3f}")
-    print(f"bank_unit_change = {-error * 512 / BANK_CAPACITORS:.2f}")
-    print(f"units_per_junction_ff = {1 / unit:.4f}")
+    figures.update(junction_ff=junction, unit_with_strap_ff=unit, gain_error_pct=100 * error,
+                   bank_unit_change=-error * 512 / BANK_CAPACITORS, units_per_junction_ff=1 / unit)
+    bench.print_figures(figures, digits=5)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, KeyError, ValueError) as error:
-        sys.exit(f"sharing: {error}")
+    bench.run("sharing", main)

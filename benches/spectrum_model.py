@@ -2,14 +2,13 @@
 
 import json
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from waksar import model
-from waksar.measure import RecordError, coherent_sndr_db
-from waksar.ngspice import SimulationError, signoff_includes
+from waksar import bench, model
+from waksar.measure import coherent_sndr_db
+from waksar.ngspice import signoff_includes
 from waksar.noise import measure as measure_noise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,15 +47,10 @@ def main():
               "comparator_node_mv": noise["comparator_node_mv"], "sampling_input_mv": noise["sampling_input_mv"]}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    print(f"sndr_db = {coherent_sndr_db(codes, CYCLES):.3f}")
-    print(f"sndr_noisy_db = {coherent_sndr_db(noisy_codes, CYCLES):.3f}")
-    print(f"unit_ff = {unit_ff:.4f}")
-    print(f"comparator_node_mv = {noise['comparator_node_mv']:.4f}")
-    print(f"sampling_input_mv = {noise['sampling_input_mv']:.4f}")
+    bench.print_figures({"sndr_db": coherent_sndr_db(codes, CYCLES), "sndr_noisy_db": coherent_sndr_db(noisy_codes, CYCLES),
+                         "unit_ff": unit_ff, "comparator_node_mv": noise["comparator_node_mv"],
+                         "sampling_input_mv": noise["sampling_input_mv"]})
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RecordError, ValueError, KeyError) as error:
-        sys.exit(f"spectrum_model: {error}")
+    bench.run("spectrum_model", main)

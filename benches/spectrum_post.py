@@ -2,11 +2,11 @@
 
 import json
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from waksar import bench
 from waksar.measure import RecordError, valid_codes
 
 CONVERSIONS = 16
@@ -25,15 +25,10 @@ def main():
              "flagged_us": [round(time * 1e6, 5) for time, _ in codes], "cpu_seconds": cpu_seconds}
     (folder / "chunk.json").write_text(json.dumps(chunk, indent=1) + "\n")
 
-    for index, code in enumerate(chunk["codes"]):
-        print(f"code_{index} = {code}")
-    print(f"codes = {len(codes)}")
-    print(f"mean_code = {np.mean(chunk['codes']):.3f}")
-    print(f"cpu_seconds = {cpu_seconds:.1f}")
+    figures = {f"code_{index}": code for index, code in enumerate(chunk["codes"])}
+    figures.update(codes=len(codes), mean_code=np.mean(chunk["codes"]), cpu_seconds=cpu_seconds)
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, ValueError, KeyError) as error:
-        sys.exit(f"spectrum: {error}")
+    bench.run("spectrum", main)

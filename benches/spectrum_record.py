@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from waksar import bench
 from waksar.measure import RecordError, coherent_sndr_db, spectrum_dbfs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,10 +139,11 @@ def main(folder, output):
           f"record written to {output}")
 
 
-if __name__ == "__main__":
+def command_line():
     if len(sys.argv) != 3:
         sys.exit("usage: python3 benches/spectrum_record.py RUNS OUTPUT")
-    try:
-        main(Path(sys.argv[1]), sys.argv[2])
-    except (RecordError, OSError, KeyError, ValueError) as error:
-        sys.exit(f"spectrum_record: {error}")
+    main(Path(sys.argv[1]), sys.argv[2])
+
+
+if __name__ == "__main__":
+    bench.run("spectrum_record", command_line, OSError)

@@ -4,7 +4,6 @@ import json
 import os
 import resource
 import subprocess
-import sys
 import time
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -12,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from waksar import model, transfer
+from waksar import bench, model, transfer
 from waksar.measure import LSB_INPUT, LSB_NODE, RecordError, worst
-from waksar.ngspice import SimulationError, signoff_includes
+from waksar.ngspice import signoff_includes
 from waksar.noise import measure as measure_noise
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -211,12 +210,8 @@ def main():
     results["figures"] = {name: value if isinstance(value, int) else round(float(value), 4)
                           for name, value in figures.items()}
     (folder / RESULTS).write_text(json.dumps(results, indent=1) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    bench.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, RecordError, KeyError, ValueError) as error:
-        sys.exit(f"model_records: {error}")
+    bench.run("model_records", main)
