@@ -1,15 +1,17 @@
-// The sequencer runs the converter in frames of 32 clock cycles. Two sampling banks
-// take turns, so each frame converts the bank that sampled in the frame before while
-// the other bank tracks the input in four windows 8 cycles apart. A rise of EN starts a
-// six-frame offset calibration, in which bank A sits at VCM and then on the DAC for a
-// majority-vote search over the six trim bits while bank B stays parked on VCM until the
-// last vote, and conversions follow with READY high. Any state that reset cannot lead to
-// sends the sequencer back to idle and a new calibration.
+// The sequencer runs the converter in frames of 32 clock cycles, in which one sampling
+// bank converts on the DAC while the other tracks the input in four windows 8 cycles apart.
+// A rise of EN starts an offset calibration with bank A at VCM and then on the DAC, and
+// bank B parked on VCM until the last vote: a majority-vote search over the six trim bits,
+// or with TRIM_LOAD high a 32-vote check of the stored TRIM_IN, which either keeps that
+// code or hands over to the search. Conversions follow with READY high, and any state that
+// reset cannot lead to sends the sequencer back to idle and a new calibration.
 
 module waksar_sequencer (
     input  logic       clk,
     input  logic       en,
     input  logic       dec,
+    input  logic       trim_load,
+    input  logic [5:0] trim_in,
     output logic [3:0] sample_a,
     output logic [3:0] sample_b,
     output logic       share_a,
@@ -27,7 +29,6 @@ module waksar_sequencer (
     output logic       ready
 );
 
-    localparam int CALIBRATION_FRAMES = 6;
     localparam int SEARCH_START = 2;
     localparam int SETTLE_CYCLES = 2;
     localparam int VOTES = 16;
@@ -36,13 +37,20 @@ module waksar_sequencer (
     localparam int RESET_FIRST = 24;
 
     // Calibration schedule in cycles from its start
-    // The search ends at cycle 142, in frame 4, so bank B samples in frame 5, whose first
-    // window opens at cycle 161.
-    localparam int LAST_FRAME = CALIBRATION_FRAMES - 1;
+    // Votes come in steps of 18 cycles from cycle 34 on. A search takes six steps and ends
+    // at cycle 142. A stored code is checked in two steps that end at cycle 70, and a
+    // rejected code is followed by the search, which then ends at cycle 178. Bank B samples
+    // in the frame after the last vote (5, 3 or 6), because every end falls before the DAC
+    // reset of its own frame.
     localparam int STEP_CYCLES = SETTLE_CYCLES + VOTES;
-    localparam int SEARCH_FIRST = 32 + SEARCH_START;
-    localparam int SEARCH_END = SEARCH_FIRST + 6 * STEP_CYCLES;
-    localparam int SHARE_A_LAST = 32 * (LAST_FRAME - 1) + SHARE_LAST;
+    localparam int VOTE_FIRST = 32 + SEARCH_START;
+    localparam int CHECK_END = VOTE_FIRST + 2 * STEP_CYCLES;
+    localparam int SEARCH_CYCLES = 6 * STEP_CYCLES;
+    localparam int SEARCH_END = VOTE_FIRST + SEARCH_CYCLES;
+    localparam int CHECKED_SEARCH_END = CHECK_END + SEARCH_CYCLES;
+    localparam int SEARCH_FRAME = SEARCH_END / 32 + 1;
+    localparam int KEPT_FRAME = CHECK_END / 32 + 1;
+    localparam int CHECKED_SEARCH_FRAME = CHECKED_SEARCH_END / 32 + 1;
 
     localparam logic BANK_A = 1'b0;
     localparam logic BANK_B = 1'b1;
@@ -51,17 +59,20 @@ module waksar_sequencer (
     localparam logic [1:0] CALIBRATE = 2'd1;
     localparam logic [1:0] CONVERT = 2'd2;
 
-    // EN synchroniser
+    // Start synchroniser
     // EN clears every register at once, so the switches go idle without waiting for a
     // clock edge. Its rise is taken through two flip-flops and leaves reset synchronously.
-    logic [1:0] enable_sync;
-    logic       enabled;
+    // TRIM_LOAD and TRIM_IN pass through the same two stages, so the calibration starts
+    // with the values that came in beside the rise of EN.
+    logic [1:0][7:0] start_sync;
+    logic            enabled, load_synced;
+    logic [5:0]      trim_synced;
 
     always_ff @(posedge clk or negedge en)
-        if (!en) enable_sync <= 2'b00;
-        else enable_sync <= {enable_sync[0], 1'b1};
+        if (!en) start_sync <= '0;
+        else start_sync <= {start_sync[0], 1'b1, trim_load, trim_in};
 
-    assign enabled = enable_sync[1];
+    assign {enabled, load_synced, trim_synced} = start_sync[1];
 
     // Frame state
     // The mode keeps its binary code through synthesis. A recoded state machine would
@@ -73,17 +84,30 @@ module waksar_sequencer (
     logic [7:0] count, count_next;
     logic       bank, bank_next;
     logic       searched, searched_next;
+    logic       stored, stored_next;
+    logic [5:0] stored_trim, stored_trim_next;
+    logic       loaded, loaded_next;
+    logic [2:0] sample_frame;
+    logic [7:0] search_end;
     logic       lost;
 
     assign count = {frame, cycle};
     assign count_next = {frame_next, cycle_next};
 
+    // Calibration path
+    assign sample_frame = !stored ? 3'(SEARCH_FRAME)
+                        : loaded ? 3'(KEPT_FRAME) : 3'(CHECKED_SEARCH_FRAME);
+    assign search_end = stored ? 8'(CHECKED_SEARCH_END) : 8'(SEARCH_END);
+
     // States that reset never leads to
-    // The search flag is set exactly from cycle SEARCH_END of calibration on.
+    // The search flag is set exactly from the end of a search on, the load flag exactly
+    // from the end of a check that kept the code, and a conversion needs one of the two.
     assign lost = (mode != IDLE && mode != CALIBRATE && mode != CONVERT)
-               || (mode == CALIBRATE && (frame > 3'(LAST_FRAME)
-                                         || searched != (count >= 8'(SEARCH_END))))
-               || (mode == CONVERT && !searched);
+               || (loaded && (!stored || searched))
+               || (mode == CALIBRATE && (frame > sample_frame
+                                         || searched != (!loaded && count >= search_end)
+                                         || (loaded && count < 8'(CHECK_END))))
+               || (mode == CONVERT && !searched && !loaded);
 
     always_comb begin
         mode_next = mode;
@@ -100,7 +124,7 @@ module waksar_sequencer (
         end else if (cycle == 5'd31) begin
             bank_next = ~bank;
             if (mode == CALIBRATE) begin
-                if (frame == 3'(LAST_FRAME)) begin
+                if (frame == sample_frame) begin
                     mode_next = CONVERT;
                     bank_next = BANK_B;
                 end else begin
@@ -121,7 +145,7 @@ module waksar_sequencer (
     assign reset_phase_next = cycle_next >= 5'(RESET_FIRST);
     assign sampling_a_next = convert_next && bank_next == BANK_B;
     assign sampling_b_next = (convert_next && bank_next == BANK_A)
-                          || (calibrate_next && frame_next == 3'(LAST_FRAME));
+                          || (calibrate_next && frame_next == sample_frame);
 
     for (genvar k = 0; k < 4; k++)
         assign window_next[k] = cycle_next[4:3] == 2'(k) && cycle_next[2:0] != 3'd0;
@@ -131,51 +155,87 @@ module waksar_sequencer (
 
     assign decision_cycle_next = !cycle_next[0] && cycle_next >= 5'd2 && cycle_next <= 5'd20;
 
-    // Search position
-    // Step s tests trim bit 5 - s. Where it stands follows from the calibration count alone,
-    // so no search register can disagree with the frame count.
-    logic       searching, voting_next;
+    // Vote steps
+    // Step k starts at cycle VOTE_FIRST + 18k with two settling cycles. A check takes steps
+    // 0 and 1, and a search the next six, so search step s tests trim bit 5 - s. Where the
+    // sequencer stands follows from the calibration count and the two path flags alone, so
+    // no step register can disagree with the frame count.
+    logic       calibrating, voting_next;
+    logic [7:0] step_end, step_votes_next, steps_used;
     logic [5:0] step_last;
+    logic       below_end, above_end;
 
-    assign searching = mode == CALIBRATE && count >= 8'(SEARCH_FIRST) && count < 8'(SEARCH_END);
+    assign calibrating = mode == CALIBRATE;
 
-    always_comb begin
-        step_last = '0;
-        voting_next = 1'b0;
-        for (int s = 0; s < 6; s++) begin
-            step_last[5 - s] = searching && count == 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1) - 1);
-            if (count_next >= 8'(SEARCH_FIRST + STEP_CYCLES * s + SETTLE_CYCLES)
-                && count_next < 8'(SEARCH_FIRST + STEP_CYCLES * (s + 1)))
-                voting_next = calibrate_next;
+    always_comb
+        for (int k = 0; k < 8; k++) begin
+            step_end[k] = calibrating && count == 8'(VOTE_FIRST + STEP_CYCLES * (k + 1) - 1);
+            step_votes_next[k] = count_next >= 8'(VOTE_FIRST + STEP_CYCLES * k + SETTLE_CYCLES)
+                              && count_next < 8'(VOTE_FIRST + STEP_CYCLES * (k + 1));
         end
-    end
 
-    // Trim search and SAR decisions
+    assign steps_used = !stored ? 8'b0011_1111 : loaded ? 8'b0000_0011 : 8'b1111_1111;
+    assign voting_next = calibrate_next && |(step_votes_next & steps_used);
+
+    assign below_end = stored && step_end[0];
+    assign above_end = stored && step_end[1];
+
+    always_comb
+        for (int s = 0; s < 6; s++)
+            step_last[5 - s] = !loaded && (stored ? step_end[s + 2] : step_end[s]);
+
+    // Trim check, trim search and SAR decisions
     logic       strobed, strobed_next;
     logic       decision;
     logic [5:0] trim_next;
     logic [4:0] zeros, zeros_total, zeros_next;
+    logic       reads_below;
+    logic       check_below, check_below_next;
+    logic [5:0] trim_below, trim_above;
+    logic       kept;
     logic [8:0] dp_next, dn_next;
     logic [9:0] dout_next;
 
     assign zeros_total = zeros + 5'(strobed && !decision);
+    assign reads_below = zeros_total >= 5'(MAJORITY);
+
+    // The check steps sit one code either side of the stored one, held at the ends of the
+    // range. Codes 0 and 63 cannot be bracketed and are always rejected, which also
+    // catches a memory that was never written (all ones).
+    assign trim_below = stored_trim == 6'd0 ? 6'd0 : stored_trim - 6'd1;
+    assign trim_above = stored_trim == 6'd63 ? 6'd63 : stored_trim + 6'd1;
+    assign kept = check_below && !reads_below && stored_trim != 6'd0 && stored_trim != 6'd63;
 
     always_comb begin
         trim_next = trim;
         zeros_next = '0;
         searched_next = searched;
+        loaded_next = loaded;
+        stored_next = stored;
+        stored_trim_next = stored_trim;
+        check_below_next = check_below;
 
         if (idle_next) begin
             trim_next = '0;
             searched_next = 1'b0;
-        end else if (mode == CALIBRATE && count == 8'(SEARCH_FIRST - 1)) begin
-            trim_next = 6'b100000;
+            loaded_next = 1'b0;
+        end else if (mode == IDLE) begin
+            stored_next = load_synced;
+            stored_trim_next = trim_synced;
+        end else if (calibrating && count == 8'(VOTE_FIRST - 1)) begin
+            trim_next = stored ? trim_below : 6'b100000;
+        end else if (below_end) begin
+            check_below_next = reads_below;
+            trim_next = trim_above;
+        end else if (above_end) begin
+            loaded_next = kept;
+            trim_next = kept ? stored_trim : 6'b100000;
         end else if (|step_last) begin
             // Keep the bit while the comparator still reads below zero
-            if (zeros_total < 5'(MAJORITY)) trim_next = trim & ~step_last;
+            if (!reads_below) trim_next = trim & ~step_last;
             trim_next = trim_next | (step_last >> 1);
             if (step_last == 6'b000001) searched_next = 1'b1;
-        end else if (searching) begin
+        end else if (calibrating) begin
             zeros_next = zeros_total;
         end
 
@@ -208,6 +268,10 @@ module waksar_sequencer (
             frame <= '0;
             bank <= BANK_A;
             searched <= 1'b0;
+            stored <= 1'b0;
+            stored_trim <= '0;
+            loaded <= 1'b0;
+            check_below <= 1'b0;
             sample_a <= '0;
             sample_b <= '0;
             cal_a <= 1'b0;
@@ -229,13 +293,17 @@ module waksar_sequencer (
             frame <= frame_next;
             bank <= bank_next;
             searched <= searched_next;
+            stored <= stored_next;
+            stored_trim <= stored_trim_next;
+            loaded <= loaded_next;
+            check_below <= check_below_next;
             sample_a <= sampling_a_next ? window_next : 4'b0000;
             sample_b <= sampling_b_next ? window_next : 4'b0000;
             cal_a <= calibrate_next && frame_next == 3'd0;
-            cal_b <= calibrate_next && frame_next != 3'(LAST_FRAME);
+            cal_b <= calibrate_next && frame_next != sample_frame;
             rst <= idle_next
-                || (calibrate_next && (frame_next == 3'd0 || frame_next == 3'(LAST_FRAME)
-                    || (frame_next == 3'(LAST_FRAME - 1) && reset_phase_next)))
+                || (calibrate_next && (frame_next == 3'd0 || frame_next == sample_frame
+                    || (frame_next == sample_frame - 3'd1 && reset_phase_next)))
                 || (convert_next && reset_phase_next);
             dp <= dp_next;
             dn <= dn_next;
@@ -243,10 +311,10 @@ module waksar_sequencer (
             strobe_rise <= strobe_rise ^ strobed_next;
             zeros <= zeros_next;
             trim <= trim_next;
-            half <= calibrate_next && !searched_next;
+            half <= calibrate_next && !searched_next && !loaded_next;
             dout <= dout_next;
             dvalid <= convert_next && cycle_next == 5'(SHARE_LAST);
-            ready <= convert_next && searched_next;
+            ready <= convert_next && (searched_next || loaded_next);
         end
 
     // Falling-edge registers
@@ -262,7 +330,7 @@ module waksar_sequencer (
             strobe_fall <= 1'b0;
             decision <= 1'b0;
         end else begin
-            share_a <= (mode == CALIBRATE && count >= 8'd32 && count <= 8'(SHARE_A_LAST))
+            share_a <= (calibrating && count >= 8'd32 && count <= {sample_frame - 3'd1, 5'(SHARE_LAST)})
                     || (mode == CONVERT && bank == BANK_A && cycle <= 5'(SHARE_LAST));
             share_b <= mode == CONVERT && bank == BANK_B && cycle <= 5'(SHARE_LAST);
             strobe_fall <= strobe_rise;

@@ -8,6 +8,8 @@ module reset_tb;
     logic       clk = 1'b0;
     logic       en = 1'b0;
     logic       dec = 1'b0;
+    logic       trim_load = 1'b1;
+    logic [5:0] trim_in = 6'd45;
     logic [3:0] sample_a, sample_b;
     logic       share_a, share_b, cal_a, cal_b, rst, strobe, half, dvalid, ready;
     logic [8:0] dp, dn;
@@ -40,7 +42,15 @@ module reset_tb;
         #(5.0);
         count_unknown("power-up");
 
-        // From the middle of calibration and of a conversion
+        // From the middle of a stored-code start, of a search and of a conversion
+        en = 1'b1;
+        repeat (50) @(posedge clk);
+        #(9.0);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #(5.0);
+        count_unknown("checking");
+
         en = 1'b1;
         repeat (100) @(posedge clk);
         #(9.0);
@@ -49,6 +59,7 @@ module reset_tb;
         #(5.0);
         count_unknown("calibrating");
 
+        trim_load = 1'b0;
         en = 1'b1;
         repeat (200) @(posedge clk);
         #(21.0);

@@ -8,12 +8,15 @@ module sequencer_tb;
     localparam real VREF = 1.2;
     localparam real LSB_MV = VREF / 1024.0 * 1000.0;
     localparam real TRIM_STEP_MV = 0.3;
-    localparam int SEARCH_FIRST = 34;
+    localparam int VOTE_FIRST = 34;
     localparam int STEP_CYCLES = 18;
     localparam int VOTES = 16;
     localparam int MAJORITY = 9;
+    localparam int CHECK_END = VOTE_FIRST + 2 * STEP_CYCLES;
+    localparam int SEARCH_CYCLES = 6 * STEP_CYCLES;
     localparam int CALIBRATION_CYCLES = 192;
-    localparam int FIRST_SAMPLE_FRAME = 5;
+    localparam real READY_LIMIT_US = 10.0;
+    localparam real KEPT_READY_US = 4.2;
     localparam real FULL_SCALE_V = VREF;
     localparam real IDLE_LEAK = 0.01;
     localparam int REPORT_LIMIT = 40;
@@ -22,6 +25,8 @@ module sequencer_tb;
     logic       clk = 1'b0;
     logic       en = 1'b0;
     logic       dec;
+    logic       trim_load = 1'b0;
+    logic [5:0] trim_in = '0;
     logic [3:0] sample_a, sample_b;
     logic       share_a, share_b, cal_a, cal_b, rst, strobe, half, dvalid, ready;
     logic [8:0] dp, dn;
@@ -38,6 +43,46 @@ module sequencer_tb;
         failures++;
         if (failures <= REPORT_LIMIT) $display("FAIL at %0.3f ns: %s", $realtime, message);
     endfunction
+
+    // Calibration paths
+    // The path follows from the stored code and the comparator's check votes. Bank B
+    // samples in the frame after the last vote, and conversions follow.
+    typedef enum {SEARCH, KEPT, CHECKED_SEARCH} path_t;
+
+    bit         case_load = 1'b0;
+    logic [5:0] case_code = '0;
+
+    function automatic int sample_frame(path_t path);
+        return path == SEARCH ? 5 : path == KEPT ? 3 : 6;
+    endfunction
+
+    function automatic int calibration_cycles(path_t path);
+        return 32 * (sample_frame(path) + 1);
+    endfunction
+
+    function automatic int search_first(path_t path);
+        return path == SEARCH ? VOTE_FIRST : CHECK_END;
+    endfunction
+
+    function automatic int calibration_votes(path_t path);
+        return (path == SEARCH ? 0 : 2 * VOTES) + (path == KEPT ? 0 : 6 * VOTES);
+    endfunction
+
+    function automatic logic [5:0] code_below(logic [5:0] code);
+        return code == 6'd0 ? code : code - 6'd1;
+    endfunction
+
+    function automatic logic [5:0] code_above(logic [5:0] code);
+        return code == 6'd63 ? code : code + 6'd1;
+    endfunction
+
+    // Stored-code inputs, and the copy that the expected sequence uses from the next start on
+    task automatic drive_trim(bit load, logic [5:0] code);
+        trim_load = load;
+        trim_in = code;
+        case_load = load;
+        case_code = code;
+    endtask
 
     // Input: a DC level for each frame plus an optional 1 MHz tone that the boxcar cancels
     localparam int MAX_FRAMES = 64;
@@ -141,11 +186,27 @@ module sequencer_tb;
         return zeros;
     endfunction
 
+    // Path from the check votes, known from cycle CHECK_END on
+    function automatic path_t path_from_votes();
+        if (!case_load) return SEARCH;
+        if (case_code == 6'd0 || case_code == 6'd63) return CHECKED_SEARCH;
+        if (zeros_in_step(VOTE_FIRST + 2) >= MAJORITY && zeros_in_step(VOTE_FIRST + STEP_CYCLES + 2) < MAJORITY)
+            return KEPT;
+        return CHECKED_SEARCH;
+    endfunction
+
     function automatic logic [5:0] expected_trim(int a);
         logic [5:0] code = '0;
-        int start;
+        int start, first;
+        if (a < VOTE_FIRST) return code;
+        if (case_load) begin
+            if (a < VOTE_FIRST + STEP_CYCLES) return code_below(case_code);
+            if (a < CHECK_END) return code_above(case_code);
+            if (path_from_votes() == KEPT) return case_code;
+        end
+        first = search_first(case_load ? CHECKED_SEARCH : SEARCH);
         for (int s = 0; s < 6; s++) begin
-            start = SEARCH_FIRST + STEP_CYCLES * s;
+            start = first + STEP_CYCLES * s;
             if (a < start) return code;
             code[5 - s] = 1'b1;
             if (a < start + STEP_CYCLES) return code;
@@ -175,8 +236,8 @@ module sequencer_tb;
         outputs_t e = '0;
         int frame = a / 32;
         int c = a % 32;
-        int last_search = SEARCH_FIRST + 6 * STEP_CYCLES;
-        int start, frame_start;
+        path_t path;
+        int first_sample, start, frame_start, steps;
         logic converting_b, sharing;
         logic [3:0] window;
         logic [8:0] dp_e = '0;
@@ -185,25 +246,30 @@ module sequencer_tb;
         e.rst = 1'b1;
         if (!en || a < 0) return e;
 
+        // Every path looks alike up to the end of the check
+        path = a < CHECK_END ? (case_load ? CHECKED_SEARCH : SEARCH) : path_from_votes();
+        first_sample = sample_frame(path);
+
         for (int k = 0; k < 4; k++) window[k] = c >= 8 * k + 1 && c <= 8 * k + 7;
 
-        if (a < CALIBRATION_CYCLES) begin
+        if (a < calibration_cycles(path)) begin
             e.cal_a = frame == 0;
-            e.cal_b = frame < FIRST_SAMPLE_FRAME;
-            e.rst = frame == 0 || frame == FIRST_SAMPLE_FRAME || (frame == FIRST_SAMPLE_FRAME - 1 && c >= 24);
+            e.cal_b = frame < first_sample;
+            e.rst = frame == 0 || frame == first_sample || (frame == first_sample - 1 && c >= 24);
             e.share_a = a > 32 || (a == 32 && phase == 1);
-            if (frame == FIRST_SAMPLE_FRAME || (frame == FIRST_SAMPLE_FRAME - 1 && (c > 23 || (c == 23 && phase == 1))))
+            if (frame == first_sample || (frame == first_sample - 1 && (c > 23 || (c == 23 && phase == 1))))
                 e.share_a = 1'b0;
-            if (frame == FIRST_SAMPLE_FRAME) e.sample_b = window;
-            e.half = a < last_search;
+            if (frame == first_sample) e.sample_b = window;
+            e.half = a < (path == KEPT ? CHECK_END : search_first(path) + SEARCH_CYCLES);
             e.trim = expected_trim(a);
-            for (int s = 0; s < 6; s++) begin
-                start = SEARCH_FIRST + STEP_CYCLES * s;
+            steps = path == SEARCH ? 6 : path == KEPT ? 2 : 8;
+            for (int s = 0; s < steps; s++) begin
+                start = VOTE_FIRST + STEP_CYCLES * s;
                 if (a >= start + 2 && a < start + STEP_CYCLES && phase == 0) e.strobe = 1'b1;
             end
         end else begin
             frame_start = a - c;
-            converting_b = ((frame - FIRST_SAMPLE_FRAME - 1) % 2) == 0;
+            converting_b = ((frame - first_sample - 1) % 2) == 0;
             sharing = (c == 0 && phase == 1) || (c >= 1 && c <= 22) || (c == 23 && phase == 0);
             e.ready = 1'b1;
             e.trim = expected_trim(a);
@@ -222,7 +288,7 @@ module sequencer_tb;
             e.dn = dn_e;
             e.dvalid = c == 22;
             if (c >= 22) e.dout = expected_code(frame_start);
-            else if (frame > FIRST_SAMPLE_FRAME + 1) e.dout = expected_code(frame_start - 32);
+            else if (frame > first_sample + 1) e.dout = expected_code(frame_start - 32);
         end
         return e;
     endfunction
@@ -304,6 +370,8 @@ module sequencer_tb;
 
     // What a new calibration forgets, after EN falls or after a forced state
     int ready_rise_index = -1;
+    realtime start_time = 0.0;
+    realtime ready_time = 0.0;
 
     task automatic forget_history();
         sampled_since_enable[0] = '0;
@@ -319,20 +387,36 @@ module sequencer_tb;
     endtask
 
     always @(negedge en) forget_history();
+    always @(posedge en) start_time = $realtime;
 
-    // READY only after the six steps of a search, and bank B samples only after the last vote
+    // READY only after the votes of its path, and bank B samples only after the last vote
     always @(posedge ready) begin
         ready_rise_index = cycle_index;
-        if (calibration_strobes != 6 * VOTES)
-            fail($sformatf("READY rose after %0d of %0d search votes", calibration_strobes, 6 * VOTES));
+        ready_time = $realtime - start_time;
+        if (calibration_strobes != calibration_votes(path_from_votes()))
+            fail($sformatf("READY rose after %0d of %0d calibration votes", calibration_strobes,
+                           calibration_votes(path_from_votes())));
     end
 
     for (genvar k = 0; k < 4; k++) begin : parking
         always @(posedge sample_b[k])
-            if (en && !ready && calibration_strobes != 6 * VOTES)
-                fail($sformatf("bank B capacitor %0d sampled after %0d of %0d search votes", k,
-                               calibration_strobes, 6 * VOTES));
+            if (en && !ready && calibration_strobes != calibration_votes(path_from_votes()))
+                fail($sformatf("bank B capacitor %0d sampled after %0d of %0d calibration votes", k,
+                               calibration_strobes, calibration_votes(path_from_votes())));
     end
+
+    // Stored-code inputs changed once, after the calibration has taken them
+    int         change_cycle = -1;
+    bit         change_load;
+    logic [5:0] change_code;
+
+    always @(posedge clk)
+        if (change_cycle >= 0 && cycle_index == change_cycle) begin
+            #(3.0);
+            trim_load = change_load;
+            trim_in = change_code;
+            change_cycle = -1;
+        end
 
     for (genvar k = 0; k < 4; k++) begin : freshness
         always @(negedge sample_a[k]) mark_sampled(0, k);
@@ -387,17 +471,22 @@ module sequencer_tb;
         return code < 0 ? 0 : code > 1023 ? 1023 : code;
     endfunction
 
-    // Levels: search_level through the calibration, then random levels or full scale
+    // Levels: search_level through the calibration, then random levels or full scale. The
+    // case states the path it expects, which sets the frame in which bank B first samples.
+    path_t case_path = SEARCH;
+
     task automatic prepare_case(real offset, real noise, int frames, real tone, real search_level,
-                                bit full_scale, int step_forced, int zeros_forced);
+                                bit full_scale, int step_forced, int zeros_forced, path_t path);
+        int first_sample = sample_frame(path);
+        case_path = path;
         offset_mv = offset;
         noise_mv = noise;
         forced_step = step_forced;
         forced_zeros = zeros_forced;
         tone_v = tone;
         tone_phase = random_below(360) * 3.14159265358979 / 180.0;
-        for (int f = 0; f < MAX_FRAMES; f++) dc_level_v[f] = f < FIRST_SAMPLE_FRAME ? search_level : 0.0;
-        for (int f = FIRST_SAMPLE_FRAME; f < FIRST_SAMPLE_FRAME + 2 + frames; f++)
+        for (int f = 0; f < MAX_FRAMES; f++) dc_level_v[f] = f < first_sample ? search_level : 0.0;
+        for (int f = first_sample; f < first_sample + 2 + frames; f++)
             dc_level_v[f] = full_scale ? FULL_SCALE_V
                           : 2.0 * LSB_MV / 1000.0 * (random_below(1000) + 12 - 512 + 0.5);
     endtask
@@ -406,53 +495,82 @@ module sequencer_tb;
     task automatic check_case(string name, real offset, real noise, int frames, int step_forced);
         int expected_trim_code, ideal, error;
         int errors_before = failures;
+        int calibration_end = calibration_cycles(case_path);
+        path_t path;
         real residual;
 
-        wait (cycle_index == CALIBRATION_CYCLES + 32 * (frames - 1) + 24);
+        wait (cycle_index == calibration_end + 32 * (frames - 1) + 24);
 
-        // Search against the comparator that the testbench drove
-        expected_trim_code = expected_trim(CALIBRATION_CYCLES);
+        // Path and search against the comparator that the testbench drove
+        path = path_from_votes();
+        if (path != case_path)
+            fail($sformatf("%s: path %s, expected %s", name, path.name(), case_path.name()));
+        expected_trim_code = expected_trim(calibration_end);
         if (trim !== 6'(expected_trim_code))
             fail($sformatf("%s: trim %0d, expected %0d from the decisions", name, trim, expected_trim_code));
         residual = offset + TRIM_STEP_MV * (trim - 31.5);
-        if (noise == 0.0 && step_forced < 0) begin
+        if (noise == 0.0 && step_forced < 0 && path != KEPT) begin
             if (trim !== 6'(analytic_trim(offset)))
                 fail($sformatf("%s: trim %0d, expected %0d for %0.3f mV", name, trim,
                                analytic_trim(offset), offset));
             if (trim > 0 && trim < 63 && (residual > TRIM_STEP_MV / 2 + 1e-9 || residual < -TRIM_STEP_MV / 2))
                 fail($sformatf("%s: residual offset %0.3f mV", name, residual));
         end
-        if (calibration_strobes != 6 * VOTES)
+
+        // A kept code is used as it is, and brackets the null with the half step on
+        if (path == KEPT) begin
+            if (trim !== case_code)
+                fail($sformatf("%s: trim %0d, stored code %0d", name, trim, case_code));
+            if (noise == 0.0 && step_forced < 0
+                && (residual > 1.5 * TRIM_STEP_MV + 1e-9 || residual < -TRIM_STEP_MV / 2 - 1e-9))
+                fail($sformatf("%s: residual offset %0.3f mV with the stored code", name, residual));
+        end
+
+        if (calibration_strobes != calibration_votes(path))
             fail($sformatf("%s: %0d calibration strobes", name, calibration_strobes));
         if (conversion_strobes != 10 * frames)
             fail($sformatf("%s: %0d conversion strobes in %0d frames", name, conversion_strobes, frames));
-        if (ready_rise_index != CALIBRATION_CYCLES)
+        if (ready_rise_index != calibration_end)
             fail($sformatf("%s: READY rose at cycle %0d of calibration", name, ready_rise_index));
+        if (ready_time > READY_LIMIT_US * 1000.0 || (path == KEPT && ready_time > KEPT_READY_US * 1000.0))
+            fail($sformatf("%s: READY %0.3f us after the start", name, ready_time / 1000.0));
 
         // Codes against the input level that each bank sampled, with the offset left after trim
         if (valid_codes != frames)
             fail($sformatf("%s: %0d valid codes in %0d frames", name, valid_codes, frames));
         for (int n = 0; n < valid_codes; n++) begin
-            ideal = ideal_code(dc_level_v[FIRST_SAMPLE_FRAME + n], residual);
+            ideal = ideal_code(dc_level_v[sample_frame(path) + n], residual);
             error = int'(valid_code[n]) - ideal;
             if (noise == 0.0 ? error != 0 : (error > 1 || error < -1))
                 fail($sformatf("%s: code %0d is %0d, expected %0d", name, n, valid_code[n], ideal));
         end
 
-        $display("case %-12s offset %7.3f mV noise %5.3f mV trim %2d residual %7.3f mV codes %0d failures %0d",
-                 name, offset, noise, trim, residual, valid_codes, failures - errors_before);
+        $display("case %-18s %-14s offset %7.3f mV noise %5.3f mV trim %2d residual %7.3f mV ready %5.3f us codes %0d failures %0d",
+                 name, path.name(), offset, noise, trim, residual, ready_time / 1000.0, valid_codes,
+                 failures - errors_before);
     endtask
 
     // One case: EN low for low_edges clock edges and enable_delay more, calibrate, convert
     task automatic run_case(string name, real offset, real noise, int frames, real tone,
                             real enable_delay, int step_forced = -1, int zeros_forced = 0,
-                            real search_level = 0.0, bit full_scale = 1'b0, int low_edges = 4);
-        prepare_case(offset, noise, frames, tone, search_level, full_scale, step_forced, zeros_forced);
+                            real search_level = 0.0, bit full_scale = 1'b0, int low_edges = 4,
+                            bit load = 1'b0, int code = 0, path_t path = SEARCH);
+        prepare_case(offset, noise, frames, tone, search_level, full_scale, step_forced, zeros_forced, path);
         en = 1'b0;
+        drive_trim(load, 6'(code));
         repeat (low_edges) @(posedge clk);
         #(enable_delay);
         en = 1'b1;
         check_case(name, offset, noise, frames, step_forced);
+    endtask
+
+    // A stored start with the code that a noiseless search finds, shifted by a number of steps
+    task automatic run_stored(string name, real offset, real noise, int shift, path_t path,
+                              int frames = 2, real enable_delay = 9.0, int step_forced = -1,
+                              int zeros_forced = 0);
+        int code = analytic_trim(offset) + shift;
+        run_case(name, offset, noise, frames, 0.0, enable_delay, step_forced, zeros_forced,
+                 .load(1'b1), .code(code < 0 ? 0 : code > 63 ? 63 : code), .path(path));
     endtask
 
     // Directed 8-of-16 and 9-of-16 votes on one step
@@ -468,26 +586,47 @@ module sequencer_tb;
     // A state that reset never leads to, forced for one instant after the checks of cycle
     // at_cycle. The sequencer must spend the next cycle idle with its reset outputs and then
     // calibrate again, so the testbench restarts its count to follow the new calibration.
-    typedef enum {UNUSED_MODE, CONVERT_UNSEARCHED, SEARCHED_EARLY, FRAME_BEYOND} lost_t;
+    // The new calibration takes the stored-code inputs given here. New values are driven
+    // three cycles ahead of the forced state, so that they have passed the synchroniser when
+    // idle hands over, while the calibration in progress keeps its own copy.
+    typedef enum {UNUSED_MODE, CONVERT_UNSEARCHED, SEARCHED_EARLY, FRAME_BEYOND, LOADED,
+                  UNLOADED, UNSTORED, FRAME_PAST_KEPT} lost_t;
 
-    task automatic run_lost(string name, lost_t state, int at_cycle, real offset, int frames);
+    task automatic run_lost(string name, lost_t state, int at_cycle, real offset, int frames,
+                            bit load = 1'b0, int shift = 0, path_t path = SEARCH);
+        int code = analytic_trim(offset) + shift;
+        code = !load ? int'(trim_in) : code < 0 ? 0 : code > 63 ? 63 : code;
+        if (trim_load != load || trim_in != 6'(code)) begin
+            if (cycle_index >= at_cycle - 3) fail($sformatf("%s: new inputs too close to the forced state", name));
+            wait (cycle_index == at_cycle - 3);
+            trim_load = load;
+            trim_in = 6'(code);
+        end
         wait (cycle_index == at_cycle);
         #(CHECK_DELAY + 17.0);
-        prepare_case(offset, 0.0, frames, 0.0, 0.0, 1'b0, -1, 0);
+        prepare_case(offset, 0.0, frames, 0.0, 0.0, 1'b0, -1, 0, path);
+        drive_trim(load, 6'(code));
         case (state)
             UNUSED_MODE: force dut.mode = 2'b11;
             CONVERT_UNSEARCHED: force dut.searched = 1'b0;
             SEARCHED_EARLY: force dut.searched = 1'b1;
             FRAME_BEYOND: force dut.frame = 3'd7;
+            LOADED: force dut.loaded = 1'b1;
+            UNLOADED: force dut.loaded = 1'b0;
+            UNSTORED: force dut.stored = 1'b0;
+            FRAME_PAST_KEPT: force dut.frame = 3'd5;
         endcase
         #(0.5);
         case (state)
             UNUSED_MODE: release dut.mode;
             CONVERT_UNSEARCHED, SEARCHED_EARLY: release dut.searched;
-            FRAME_BEYOND: release dut.frame;
+            FRAME_BEYOND, FRAME_PAST_KEPT: release dut.frame;
+            LOADED, UNLOADED: release dut.loaded;
+            UNSTORED: release dut.stored;
         endcase
         forget_history();
         edges_since_enable = 1;
+        start_time = $realtime;
         share_lag = 1'b1;
 
         @(posedge clk);
@@ -497,9 +636,19 @@ module sequencer_tb;
         check_case(name, offset, 0.0, frames, -1);
     endtask
 
+    // EN low for three edges, then a calibration with the given stored-code inputs
+    task automatic restart(bit load, int shift = 0);
+        int code = analytic_trim(offset_mv) + shift;
+        en = 1'b0;
+        drive_trim(load, 6'(code < 0 ? 0 : code > 63 ? 63 : code));
+        repeat (3) @(posedge clk);
+        #(6.0);
+        en = 1'b1;
+    endtask
+
     // Simulated-time limit, so that a stuck case ends the run without a result
     initial begin
-        #(400_000.0);
+        #(800_000.0);
         $display("stopped at the time limit");
         $finish;
     end
@@ -530,7 +679,7 @@ module sequencer_tb;
         en = 1'b0;
         #(40.0);
         en = 1'b1;
-        wait (cycle_index == SEARCH_FIRST + 50);
+        wait (cycle_index == VOTE_FIRST + 50);
         #(5.0);
         en = 1'b0;
         run_case("after_abort", 3.0, 0.0, 2, 0.0, 4.0);
@@ -548,7 +697,7 @@ module sequencer_tb;
         repeat (2) @(posedge clk);
         #(7.0);
         en = 1'b1;
-        wait (cycle_index == SEARCH_FIRST + 4 * STEP_CYCLES + 7);
+        wait (cycle_index == VOTE_FIRST + 4 * STEP_CYCLES + 7);
         #(10.0);
         run_case("glitch", 2.6, 0.0, 2, 0.0, 5.0, .search_level(-FULL_SCALE_V), .low_edges(0));
 
@@ -559,12 +708,71 @@ module sequencer_tb;
         repeat (3) @(posedge clk);
         #(6.0);
         en = 1'b1;
-        run_lost("flag_early", SEARCHED_EARLY, SEARCH_FIRST + 5 * STEP_CYCLES + 9, 0.4, 2);
+        run_lost("flag_early", SEARCHED_EARLY, VOTE_FIRST + 5 * STEP_CYCLES + 9, 0.4, 2);
         en = 1'b0;
         repeat (3) @(posedge clk);
         #(6.0);
         en = 1'b1;
-        run_lost("frame_beyond", FRAME_BEYOND, SEARCH_FIRST + 2 * STEP_CYCLES + 5, -0.65, 2);
+        run_lost("frame_beyond", FRAME_BEYOND, VOTE_FIRST + 2 * STEP_CYCLES + 5, -0.65, 2);
+
+        // Stored starts: a good code is kept, and its conversions are not lost after frame 0
+        run_stored("kept", 1.45, 0.0, 0, KEPT, 4);
+        run_stored("kept_negative", -6.1, 0.0, 0, KEPT, 3, 21.4);
+        run_stored("kept_one_above", 0.38, 0.0, 1, KEPT, 2, 13.0);
+        run_stored("kept_noisy", 0.6, 0.45, 0, KEPT, 3, 17.2);
+
+        // Codes that cannot be kept fall back to the full search. Codes 0 and 63 are
+        // rejected even where the null lies between the two clamped check codes.
+        run_stored("two_above", -2.3, 0.0, 2, CHECKED_SEARCH, 2, 4.4);
+        run_stored("two_below", 3.7, 0.0, -2, CHECKED_SEARCH, 2, 8.1);
+        run_case("unwritten", -0.8, 0.0, 2, 0.0, 10.5, .load(1'b1), .code(63), .path(CHECKED_SEARCH));
+        run_case("unwritten_top", 9.2, 0.0, 2, 0.0, 3.9, .load(1'b1), .code(63), .path(CHECKED_SEARCH));
+        run_case("zero", 2.2, 0.0, 2, 0.0, 15.5, .load(1'b1), .code(0), .path(CHECKED_SEARCH));
+        run_case("zero_bottom", -9.1, 0.0, 2, 0.0, 26.0, .load(1'b1), .code(0), .path(CHECKED_SEARCH));
+        run_case("zero_at_null", 9.5, 0.0, 2, 0.0, 12.2, .load(1'b1), .code(0), .path(CHECKED_SEARCH));
+        run_case("unwritten_at_null", -9.15, 0.0, 2, 0.0, 2.8, .load(1'b1), .code(63), .path(CHECKED_SEARCH));
+        run_case("unwritten_noisy", 1.1, 0.45, 2, 0.0, 6.6, .load(1'b1), .code(63), .path(CHECKED_SEARCH));
+
+        // Directed 8-of-16 votes on each check step
+        run_stored("check_tie_below", 0.1, 0.0, 0, CHECKED_SEARCH, 1, 11.0, 0, 8);
+        run_stored("check_tie_above", 0.1, 0.0, 0, KEPT, 1, 11.0, 1, 8);
+
+        // Inputs changed after the calibration took them change nothing
+        change_cycle = 40;
+        change_load = 1'b0;
+        change_code = 6'd63;
+        run_stored("late_drop", 2.4, 0.0, 0, KEPT, 2, 7.0);
+        change_cycle = 20;
+        change_load = 1'b1;
+        change_code = 6'(analytic_trim(-1.9));
+        run_case("late_load", -1.9, 0.0, 2, 0.0, 12.0);
+        change_cycle = 60;
+        change_load = 1'b1;
+        change_code = 6'(analytic_trim(0.95));
+        run_case("late_code", 0.95, 0.0, 2, 0.0, 5.5, .load(1'b1), .code(63), .path(CHECKED_SEARCH));
+        change_cycle = 5;
+        change_load = 1'b1;
+        change_code = 6'd63;
+        run_stored("late_unwritten", -4.4, 0.0, 0, KEPT, 2, 18.0);
+
+        // Unreachable states with the load flag, on each path
+        restart(1'b1);
+        run_lost("loaded_early", LOADED, VOTE_FIRST + STEP_CYCLES + 5, 1.2, 2, 1'b1, 0, KEPT);
+        run_lost("unloaded", UNLOADED, calibration_cycles(KEPT) + 64 + 24, -2.2, 2, 1'b1, 0, KEPT);
+        run_lost("both_flags", SEARCHED_EARLY, calibration_cycles(KEPT) + 64 + 24, 0.9, 2, 1'b1, 0, KEPT);
+        run_lost("loaded_unstored", UNSTORED, calibration_cycles(KEPT) + 64 + 24, -0.3, 2, 1'b1, 2, CHECKED_SEARCH);
+        run_lost("checked_unsearched", CONVERT_UNSEARCHED, calibration_cycles(CHECKED_SEARCH) + 64 + 24, 3.1, 2,
+                 1'b1, -3, CHECKED_SEARCH);
+        restart(1'b1, 40);
+        run_lost("checked_flag_early", SEARCHED_EARLY, CHECK_END + 5 * STEP_CYCLES + 9, -1.4, 2, 1'b1, 0, KEPT);
+        restart(1'b1);
+        run_lost("kept_flag_early", SEARCHED_EARLY, CHECK_END + 10, 0.25, 2, 1'b1, 0, KEPT);
+        restart(1'b1);
+        run_lost("kept_frame_beyond", FRAME_PAST_KEPT, CHECK_END + 14, 5.0, 2);
+        restart(1'b0);
+        run_lost("loaded_in_search", LOADED, VOTE_FIRST + 3 * STEP_CYCLES + 5, -5.5, 2, 1'b1, 63, CHECKED_SEARCH);
+        restart(1'b1, 50);
+        run_lost("checked_frame_beyond", FRAME_BEYOND, CHECK_END + 2 * STEP_CYCLES + 3, 0.05, 2, 1'b1, 1, KEPT);
 
         en = 1'b0;
         repeat (3) @(posedge clk);
