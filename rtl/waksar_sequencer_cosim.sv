@@ -4,12 +4,13 @@
 // The outputs are split in two because the Icarus bridge of d_cosim handles at most
 // 32 bits in one port.
 module waksar_sequencer_cosim (
-    input  logic [2:0]  inputs,
+    input  logic [9:0]  inputs,
     output logic [30:0] controls,
     output logic [19:0] results
 );
 
-    logic       clk, en, dec;
+    logic       clk, en, dec, trim_load;
+    logic [5:0] trim_in;
     logic [3:0] sample_a, sample_b;
     logic       share_a, share_b, cal_a, cal_b, rst, strobe, half, dvalid, ready;
     logic [8:0] dp, dn;
@@ -18,7 +19,7 @@ module waksar_sequencer_cosim (
 
     // d_cosim gives the first node of a port its most significant bit, and takes the ports
     // in order, so the nodes follow the sequencer subcircuit from left to right.
-    assign {clk, en, dec} = inputs;
+    assign {clk, en, dec, trim_load, trim_in} = inputs;
 
     assign controls = {sample_a[0], sample_a[1], sample_a[2], sample_a[3],
                        sample_b[0], sample_b[1], sample_b[2], sample_b[3],
