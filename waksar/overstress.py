@@ -1,0 +1,201 @@
+"""Terminal-pair voltages of every MOS device under a deck's subcircuit instances."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+KIT_PREFIX = "sky130_fd_pr__"
+GROUND = ("0", "gnd")
+TERMINALS = "dgsb"
+
+# The gate oxide and the channel carry the 1.98 V rating. The bulk pairs are the source and
+# drain junctions, and the gate over a well that an inverted channel shields in a bootstrapped
+# switch, so they are kept apart.
+CHANNEL_PAIRS = ("dg", "ds", "gs")
+BULK_PAIRS = ("db", "sb", "gb")
+
+
+class OverstressError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: dict
+
+
+@dataclass(frozen=True)
+class Worst:
+    volts: float
+    device: str
+    pair: str
+    time: float
+    case: str = ""
+
+
+def logical_lines(text, source="netlist"):
+    """Lines with comments dropped and continuations joined, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].split("$ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise OverstressError(f"{source}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line.lstrip()[1:])
+        else:
+            lines.append((number, line.strip()))
+    return lines
+
+
+def read_subcircuits(text, source="netlist"):
+    """{name: (ports, [(line number, words)])} of every .subckt, names and nodes in lower case."""
+    subcircuits = {}
+    current = None
+    for number, line in logical_lines(text, source):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise OverstressError(f"{source}:{number}: .subckt inside {current}")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = words[1]
+            subcircuits[current] = (ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise OverstressError(f"{source}:{number}: .ends with no .subckt")
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append((number, words))
+    if current is not None:
+        raise OverstressError(f"{source}: .subckt {current} has no .ends")
+    return subcircuits
+
+
+def split_instance(words):
+    """Nodes and model of an X line, whose parameters are the words that hold '='."""
+    positional = [word for word in words[1:] if "=" not in word]
+    if len(positional) < 2:
+        raise OverstressError(f"instance {words[0]} has no model")
+    return positional[:-1], positional[-1]
+
+
+def devices_of(subcircuits, cell, nodes, prefix, source="netlist"):
+    """MOS devices of one instance of `cell`, with terminals on the deck's node names.
+
+    `nodes` are the instance's nodes in the parent and `prefix` its path, such as "xsample_p.".
+    """
+    if cell not in subcircuits:
+        raise OverstressError(f"{source}: no subcircuit {cell}")
+    ports, body = subcircuits[cell]
+    if len(ports) != len(nodes):
+        raise OverstressError(f"{source}: {prefix.rstrip('.')} has {len(nodes)} nodes, {cell} has {len(ports)} ports")
+    outside = dict(zip(ports, nodes))
+
+    def resolve(node):
+        if node in GROUND:
+            return "0"
+        return outside.get(node, prefix + node)
+
+    found = []
+    for number, words in body:
+        kind = words[0][0]
+        if kind == "x":
+            inner, model = split_instance(words)
+            path = prefix + words[0]
+            if MOS_MODEL.match(model):
+                if len(inner) != 4:
+                    raise OverstressError(f"{source}:{number}: {words[0]} has {len(inner)} terminals")
+                found.append(Device(path, model, dict(zip(TERMINALS, map(resolve, inner)))))
+            elif model in subcircuits:
+                found += devices_of(subcircuits, model, [resolve(node) for node in inner], path + ".", source)
+            elif not model.startswith(KIT_PREFIX):
+                raise OverstressError(f"{source}:{number}: {words[0]} instantiates unknown {model}")
+        elif kind in "rcld" or words[0] == ".param":
+            continue
+        else:
+            # A bare M device or anything else could hide a transistor from the check.
+            raise OverstressError(f"{source}:{number}: cannot read '{' '.join(words)}' in {cell}")
+    return found
+
+
+def deck_devices(netlist_text, deck_text, cells, netlist="netlist", deck="deck"):
+    """MOS devices of every top-level instance in `deck_text` of a cell named in `cells`."""
+    subcircuits = read_subcircuits(netlist_text, netlist)
+    devices, seen = [], set()
+    for number, line in logical_lines(deck_text, deck):
+        words = line.lower().split()
+        if words[0][0] != "x":
+            continue
+        nodes, model = split_instance(words)
+        if model in cells:
+            devices += devices_of(subcircuits, model, ["0" if node in GROUND else node for node in nodes],
+                                  words[0] + ".", netlist)
+            seen.add(model)
+    missing = set(cells) - seen
+    if missing:
+        raise OverstressError(f"{deck}: no instance of {', '.join(sorted(missing))}")
+    if not devices:
+        raise OverstressError(f"{deck}: no MOS device under the cells")
+    return devices
+
+
+def nodes_of(devices):
+    """Every node a device touches, ground left out, in a stable order."""
+    return sorted({node for device in devices for node in device.nodes.values() if node != "0"})
+
+
+def read_waves(path, nodes):
+    """{node: wave} and time from a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Every node must be in the header, and every row must hold one number a column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise OverstressError(f"{path}: no such record")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise OverstressError(f"{path}: fewer than two rows")
+    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0].split()]
+    if header[0] != "time":
+        raise OverstressError(f"{path}: header does not start with time")
+    absent = [node for node in nodes if node not in header]
+    if absent:
+        raise OverstressError(f"{path}: no column for {', '.join(absent[:5])}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise OverstressError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise OverstressError(f"{path}:{number}: {error}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise OverstressError(f"{path}: values not finite or time not rising")
+    return table[:, 0], {name: table[:, index] for index, name in enumerate(header) if index}
+
+
+def worst_pairs(devices, time, waves, pairs, case=""):
+    """Largest |v(a) - v(b)| over time of every device and pair in `pairs`."""
+    zero = np.zeros_like(time)
+    worst = Worst(-1.0, "", "", 0.0, case)
+    for device in devices:
+        for pair in pairs:
+            first = waves[device.nodes[pair[0]]] if device.nodes[pair[0]] != "0" else zero
+            second = waves[device.nodes[pair[1]]] if device.nodes[pair[1]] != "0" else zero
+            difference = np.abs(first - second)
+            index = int(np.argmax(difference))
+            if difference[index] > worst.volts:
+                worst = Worst(float(difference[index]), device.name, pair, float(time[index]), case)
+    return worst
+
+
+def worse(first, second):
+    return second if second.volts > first.volts else first

@@ -20,6 +20,11 @@ written by the project. A case for a missing file names a path that does not exi
 | noise | `white.dat` | 10 nV/rtHz from 0 to 1 MHz in five points, 10 uV rms |
 | noise | `white_truncated.dat` | the same, cut inside its last frequency |
 | noise | `empty.dat` | an empty spectrum |
+| overstress | `cells.spice`, `deck.sp` | a two-level cell (an inverter inside a pass cell) and a deck with one instance of it |
+| overstress | `bare_device.spice` | the pass cell written with a bare M line |
+| overstress | `waves.dat` | wrdata record of the deck's five nodes over three rows; the worst gate pair is 2.8 V on xdut.xpass at 1 ns, and its gate stands 2.9 V over the bulk |
+| overstress | `garbled.dat` | the same with a letter O in a number of the second row |
+| overstress | `truncated.dat` | the same with its last row cut after four columns |
 | sequencer_power | `*.vcd` | 2 us dumps of the sequencer scope at 32 MHz, written by `write_dumps.py` |
 
 The convert record keeps ngspice's own rows unchanged. `thin_record.py` took the 36026 rows of
