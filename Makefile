@@ -7,7 +7,7 @@ CONFIG := signoff/waksar.toml
 # benches and their scripts import the project's own package from the tree
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all test convert signoff layout crossed records spectrum clean
+.PHONY: all test convert signoff layout crossed records sharing spectrum solver clean
 
 all: rtl
 
@@ -48,6 +48,27 @@ records: layout
 	signoff sim records/records.toml model_records --corner tt,slow_cold,fast_hot -j $(RECORDS_JOBS) --out build/records
 	$(PYTHON) records/model_gather.py build/records doc/records/model_records.json
 	$(PYTHON) doc/plots.py records
+
+# sharing gain at the three corners, which sizes the bank capacitors, outside CI
+sharing: layout
+	signoff sim records/records.toml sharing --corner tt,slow_cold,fast_hot -j 3 --out build/sharing
+
+# the convert deck under other solver settings, compared with the committed deck edge by edge
+SOLVER := build/solver
+
+solver: rtl layout
+	mkdir -p $(SOLVER)
+	sed -e '/^\.option klu$$/d' -e '/^\* KLU and a 5 ns/d' -e 's/^\(\.tran 1n [0-9.]*u\) 0 5n$$/\1/' \
+		benches/convert.sp > $(SOLVER)/convert_sparse.sp
+	for tolerance in 2 3; do \
+		sed -e "s/^set num_threads=1$$/set num_threads=1\nset xtrtol=$$tolerance/" \
+			benches/convert.sp > $(SOLVER)/convert_xtrtol$$tolerance.sp; \
+	done
+	signoff sim records/solver.toml convert convert_sparse convert_xtrtol2 convert_xtrtol3 --corner tt \
+		-j 4 --out $(SOLVER)/run
+	$(PYTHON) records/solver_compare.py $(SOLVER)/run/spec/convert/tt/sequencer.vcd \
+		$(SOLVER)/run/spec/convert_sparse/tt/sequencer.vcd \
+		$(SOLVER)/run/spec/convert_xtrtol2/tt/sequencer.vcd $(SOLVER)/run/spec/convert_xtrtol3/tt/sequencer.vcd
 
 # transistor-level spectrum at tt and fast_hot, outside CI, into doc/records/spectrum.json
 # A failed run of the second seed is listed in the record, while seed 1 must be complete.
