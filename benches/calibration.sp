@@ -7,6 +7,8 @@ waksar calibration: start-up offset search, then the 511/512 transition brackete
 .param frame0=113.75n
 .param level_start={frame0 + 5u + 5n}
 .param lsb={2 * vref / 1024}
+* full search, as after a first power-up
+.param trim_load_level=0 stored_code=0 second_code=0 code_change=1
 .csparam supply={vdd}
 .csparam reference={vref}
 .include $ROOT/netlist/sample_bank.spice
@@ -25,7 +27,9 @@ Vinput_p input_p_source 0 pwl(0 {vicm - 0.375 * lsb}
 Vinput_n input_n_source 0 pwl(0 {vicm + 0.375 * lsb}
 + {level_start + 2u} {vicm + 0.375 * lsb} {level_start + 2u + 1n} {vicm - 0.375 * lsb})
 
-.tran 1n 9.9u
+* KLU and a 5 ns step limit, as in the convert bench
+.option klu
+.tran 1n 9.9u 0 5n
 .control
 set num_threads=1
 let threshold = supply / 2

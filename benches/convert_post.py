@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 from waksar import bench
-from waksar.measure import RecordError, ideal_code, valid_codes
+from waksar.measure import RecordError, ideal_code, stored_start, valid_codes
 from waksar.sequencer_power import PowerError, sequencer_mw
 
 LEVELS = [-0.96, -0.48, 0.0, 0.48, 0.96]
-CONVERSION_START_NS = 6113.75
+CONVERSION_START_NS = 4113.75
 
 
 def power(folder):
@@ -26,6 +26,7 @@ def power(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bench.print_figures(stored_start(folder / "ready.txt"))
     record = folder / "convert.txt"
     _, codes = valid_codes(record, len(LEVELS), float(os.environ["SIGNOFF_VDD"]) / 2)
 

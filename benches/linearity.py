@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from waksar import bench, model, ngspice
-from waksar.measure import code_with_residue, endpoint_inl, valid_codes
+from waksar.measure import code_with_residue, endpoint_inl, stored_start, valid_codes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,12 +24,13 @@ def transistor_points(workdir):
     deck.write_text(deck_text(header, netlist))
     ngspice.run(deck)
 
+    ready = stored_start(workdir / "ready.txt")
     table, codes = valid_codes(workdir / "linearity.txt", 9, float(os.environ["SIGNOFF_VDD"]) / 2, ["residue"])
     points = []
     for time, code in codes:
         residue = float(np.interp(time, table["time"], table["residue"]))
         points.append(code_with_residue(code, residue))
-    return np.array(points)
+    return np.array(points), ready
 
 
 def model_points(workdir, inputs):
@@ -45,14 +46,15 @@ def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     span = 0.9 * float(os.environ["SIGNOFF_VREF"])
     inputs = np.linspace(-span, span, 9)
-    points = transistor_points(workdir)
+    points, ready = transistor_points(workdir)
     modelled = model_points(workdir, inputs)
     for value, point, expected in zip(inputs, points, modelled):
         print(f"{value:+.3f} V -> {point:.3f}, model {expected:.3f}", file=sys.stderr)
 
     inl = endpoint_inl(inputs, points)
     model_inl = endpoint_inl(inputs, modelled)
-    figures = {f"point_{index}": point for index, point in enumerate(points)}
+    figures = dict(ready)
+    figures.update({f"point_{index}": point for index, point in enumerate(points)})
     figures.update(inl_lsb=inl, model_inl_lsb=model_inl, model_difference_lsb=abs(inl - model_inl))
     bench.print_figures(figures)
 

@@ -76,10 +76,11 @@ def main():
         bulk = overstress.worse(bulk, overstress.worst_pairs(devices, time, waves, overstress.BULK_PAIRS,
                                                              label(case)))
 
-    for name, worst in (("max_pair_v", channel), ("max_bulk_pair_v", bulk)):
+    for name, worst in (("max_channel_pair_v", channel), ("max_bulk_pair_v", bulk)):
         print(f"{name}: {worst.device} {worst.pair[0]}-{worst.pair[1]} at {worst.time * 1e9:.2f} ns, {worst.case}",
               file=sys.stderr)
-    bench.print_figures({"max_pair_v": channel.volts, "max_bulk_pair_v": bulk.volts, "devices": len(devices)})
+    bench.print_figures({"max_pair_v": max(channel.volts, bulk.volts), "max_channel_pair_v": channel.volts,
+                         "max_bulk_pair_v": bulk.volts, "devices": len(devices)})
 
 
 if __name__ == "__main__":

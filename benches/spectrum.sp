@@ -15,6 +15,8 @@ waksar spectrum: whole converter with its sequencer, one chunk of a coherent sin
 .param tone_peak={0.5 * vref * pwr(10, -0.05)}
 .param record_start={chunk * conversions * 1u}
 .param tone_phase={360 * tone_frequency * (record_start - first_sample)}
+* each chunk runs the full search
+.param trim_load_level=0 stored_code=0 second_code=0 code_change=1
 .csparam supply={vdd}
 .include $ROOT/netlist/sample_bank.spice
 .include $ROOT/netlist/front_end.spice

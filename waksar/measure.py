@@ -11,6 +11,7 @@ VREF = 1.2
 FULL_SCALE = 2.0 * VREF
 LSB_INPUT = FULL_SCALE / CODES
 LSB_NODE = LSB_INPUT / 2.0
+KEPT_READY_US = 5.0
 
 
 class RecordError(ValueError):
@@ -240,3 +241,20 @@ def print_offset_report(codes, levels, first=0):
         print(f"code_{index} = {code}")
     for name, value in offset_figures(conversions).items():
         print(f"{name} = {value}")
+
+
+def stored_start(record, kept_ready_us=KEPT_READY_US):
+    """READY time and trim code of a start from the stored code, which the check must keep.
+
+    The record holds the READY time after EN in us, the trim code at the end and the stored code.
+    A check that keeps the code raises READY about 4.1 us after EN, and one that throws it away
+    runs the search and raises READY about 7.1 us after EN.
+    """
+    try:
+        ready_us, trim_code, stored_code = (float(word) for word in record.read_text().split())
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{record}: no READY time, trim and stored code: {error}") from None
+    if ready_us > kept_ready_us or trim_code != stored_code:
+        raise RecordError(f"the check threw the stored code {stored_code:.0f} away: READY {ready_us:.3f} us "
+                          f"after EN, trim {trim_code:.0f}")
+    return {"ready_us": ready_us, "trim_code": int(trim_code)}

@@ -11,9 +11,9 @@ KIT_PREFIX = "sky130_fd_pr__"
 GROUND = ("0", "gnd")
 TERMINALS = "dgsb"
 
-# The gate oxide and the channel carry the 1.98 V rating. The bulk pairs are the source and
-# drain junctions, and the gate over a well that an inverted channel shields in a bootstrapped
-# switch, so they are kept apart.
+# Both sets count against the 1.98 V rating. They are reported apart because the bulk pairs of
+# a boosted device in the substrate (its gate at input plus the boost) need an isolated well,
+# while the channel pairs follow the switch's own edges.
 CHANNEL_PAIRS = ("dg", "ds", "gs")
 BULK_PAIRS = ("db", "sb", "gb")
 
