@@ -5,31 +5,18 @@ import sys
 from pathlib import Path
 
 from waksar import bench
-from waksar.measure import KEPT_READY_US, RecordError, print_offset_report, stored_start, valid_codes
+from waksar.measure import print_offset_report, rejected_start, stored_start, valid_codes
 
 # two full-scale codes before EN fell, then bank and input level, in LSB, after the new search
 FULL_SCALE_CODES = 2
 CONVERSIONS = [("b", -0.75), ("a", -0.75), ("b", 0.75), ("a", 0.75)]
-NEVER_WRITTEN = 63
-
-
-def second_start(record):
-    """READY time and trim code of the start from the never-written code, which the check must reject."""
-    try:
-        ready_us, trim_code = (float(word) for word in record.read_text().split())
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{record}: no READY time and trim code: {error}") from None
-    if ready_us <= KEPT_READY_US or trim_code == NEVER_WRITTEN:
-        raise RecordError(f"the check kept the never-written code: READY {ready_us:.3f} us after EN, "
-                          f"trim {trim_code:.0f}")
-    return {"stored_ready_us": ready_us, "searched_trim_code": int(trim_code)}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     first = stored_start(folder / "ready.txt")
     bench.print_figures({"first_ready_us": first["ready_us"], "first_trim_code": first["trim_code"]})
-    bench.print_figures(second_start(folder / "second_start.txt"))
+    bench.print_figures(rejected_start(folder / "second_start.txt"))
     record = folder / "reenable.txt"
     _, codes = valid_codes(record, FULL_SCALE_CODES + len(CONVERSIONS), float(os.environ["SIGNOFF_VDD"]) / 2)
 

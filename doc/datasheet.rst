@@ -4,7 +4,8 @@ waksar datasheet
 waksar converts a differential input of 2.4 Vpp full scale, centred on 0.9 V, to a 10-bit
 offset-binary code at 1 MS/s from a 32 MHz clock. Each code is the mean of four samples taken
 250 ns apart, which places notches at 1, 2 and 3 MHz. The converter calibrates its comparator
-offset at every rise of EN, raises READY 6.06 us later and flags its first code 6.75 us after EN.
+offset at every rise of EN and raises READY 6.06 us later, or 4.06 us later when it is given a
+stored trim code that its check keeps.
 
 The capacitor array is drawn and extracted, and every converter figure here is simulated on that
 extracted array, with the other blocks as schematics with estimated wire loads. Three kinds of
@@ -242,11 +243,60 @@ Power-up
 --------
 
 The sequencer is reset by EN alone. EN must stay low until VDD, VREF and CLK are up, and every
-rise of EN then starts a calibration of six frames. Bank A holds VCM for one frame and is shared
-onto the DAC, the six trim bits are searched with 16 votes each, bank B waits on VCM through the
-search and samples the input in the sixth frame, and READY rises at the end of that frame. A
-drop of EN at any time returns the converter to idle, and READY stays low until a new search has
-finished. DVALID flags only codes of banks that sampled after EN rose.
+rise of EN then starts a calibration. With TRIM_LOAD low it is the full search of six frames.
+Bank A holds VCM for one frame and is shared onto the DAC, the six trim bits are searched with
+16 votes each, bank B waits on VCM through the search and samples the input in the sixth frame,
+and READY rises at the end of that frame. A drop of EN at any time returns the converter to
+idle, and READY stays low until a new calibration has finished. DVALID flags only codes of
+banks that sampled after EN rose.
+
+Stored-trim start
+~~~~~~~~~~~~~~~~~
+
+A system that keeps the trim code, for example in its own non-volatile memory after reading
+TRIM[5:0] once, can shorten the start. It drives the code on TRIM_IN[5:0] and raises TRIM_LOAD
+before EN rises, and holds both until READY. The sequencer takes them through the same two-stage
+synchroniser as EN and keeps its own copy from the first calibration cycle on, so a later change
+has no effect on that start.
+
+A stored code is never used unchecked. The trim step follows the preamplifier's release
+transient and moves by about 30% from slow_cold to fast_hot, while the input pair's threshold
+mismatch does not, so a code found at one temperature can leave more than 1 LSB at another. A
+memory that was never written reads 63, 31.5 steps (about 10 mV at the DAC node) from the
+centre. The check therefore runs on the calibration node itself: bank A holds VCM for one frame
+and is shared onto the DAC as for the search, then 16 votes are taken with TRIM_IN - 1 and 16
+with TRIM_IN + 1, both with the half step on. The code is kept if the first majority reads below
+the null and the second above it, with the search's majority of 9. Codes 0 and 63 are always
+rejected. A rejected code is followed by the full search on the same shared bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Votes (cycles from the start of calibration)
+     - Bank B samples in frame
+     - READY after EN
+   * - TRIM_LOAD low, full search
+     - 36 to 141, six steps
+     - 5
+     - 6.06 us
+   * - Stored code kept
+     - 36 to 69, two steps
+     - 3
+     - 4.06 us
+   * - Stored code rejected, then searched
+     - 36 to 177, eight steps
+     - 6
+     - 7.08 us
+
+The READY times are those of the transistor benches (convert and linearity for a kept code,
+reenable for a rejected one, calibration for the full search). A kept code is either the code
+that a search would find or one above it, because the check brackets the null over two steps
+where the search's last step brackets it over one. The offset after a kept code is therefore
+within 1.5 trim steps in place of 0.5, at most 0.46 LSB at the DAC node at fast_hot, which is
+still inside the 1 LSB of the specification. With 0.45 mV of comparator noise a well-centred code
+is rejected in a few percent of starts (an estimate by hand, not simulated), which costs only the
+search's time.
 
 Transfer
 --------

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan and were asked to break it with worked cases. A second reading of
 the plan added two cases (R2-1 and R2-2), and a review of the first working converter added six
-more (R3-1 to R3-6), with the share-switch leakage measured on the landed netlists. Every fix
-below is in the design. The last column names the row or test of this project that covers the
-case, or says that the part is not built.
+more (R3-1 to R3-6), with the share-switch leakage measured on the landed netlists. A review of
+the drawn array and the boosted switches added R4-1 to R4-4, with two short simulations of the
+switches, and a review of the stored-trim start and the power plan, by hand calculation, added
+R5-1 to R5-5. The last column names the row or test of this project that covers the case, or
+says that the part is not built or the row is not met.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +156,72 @@ case, or says that the part is not built.
      - ``cells/trim_bank.spice`` is written by ``cells/trim_bank.py``, and a test keeps the two
        equal, as for the capacitor array.
      - ``tests/test_generated.py``
+   * - R4-1
+     - The sampling switch's boosted gate rose in a few hundred ps while the plate followed in
+       about 1 ns, so the main device saw 2.25 V from gate to plate when it closed onto a 1.6 V
+       input from a plate at 0.75 V (2.79 V from a plate at 0 V with a 1.75 V input) at ff,
+       1.98 V, 125 C.
+     - breaks the 1.98 V rating
+     - A weak pass device in the booster, so the gate line rises in about 2 ns and the plate
+       keeps up. The main device now sees at most 1.76 V.
+     - ``overstress`` project row at fast_hot, -40 and 125 C (still in ``signoff/pending``
+       for the cases below)
+   * - R4-2
+     - The turn-off device Xoff conducts once the track line falls a threshold below VDD, with
+       2.27 V drain to source (2.39 V with a 1.75 V input).
+     - breaks the 1.98 V rating
+     - A smaller boost capacitor brings it to 2.07 V at -40 C. Not mended yet.
+     - ``overstress`` row, not met (``signoff/pending``)
+   * - R4-3
+     - The notch and hold-droop benches drove bank A only, while bank B has other neighbours in
+       the drawn array.
+     - risks notch
+     - The notch bench runs both banks and prints the worse.
+     - ``notch`` row (both banks, five samples, three corners)
+   * - R4-4
+     - The share booster's pass device reached 1.983 V source to drain at ff, 1.98 V, 125 C.
+     - at the rating
+     - The overstress bench reads every device of the share and calibration cells. The booster
+       reaches 2.02 to 2.07 V on its pass device, timing inverters and hold device. Not mended
+       yet.
+     - ``overstress`` row, not met (``signoff/pending``)
+   * - R5-1
+     - A switched preamplifier tail must be on a full cycle before each strobe, and gating the
+       listed sequencer groups saves about 61 uW, so the power plan came to 0.23 mW against its
+       own 0.2 mW.
+     - misses the power goal (the 0.9 mW limit is safe)
+     - Preamplifier budget of 40 uW with the tail on one cycle per decision, and the DAC
+       registers gated too.
+     - not built yet (switched tail and clock gating); ``power`` row at 0.9 mW
+   * - R5-2
+     - READY came from the search flag, and a conversion without it was a lost state, so a
+       stored start that skipped the search would be thrown back to idle after frame 0.
+     - no stored start would work
+     - A ``loaded`` flag, set only by a check that keeps the code, raises READY beside
+       ``searched``, and the lost-state check accepts either.
+     - ``logic_bench`` cases (kept codes through several conversion frames, forced states with
+       and without ``loaded``); ``convert`` and ``linearity`` benches keep the stored centre
+       code at every corner and fail if it is not kept
+   * - R5-3
+     - A code found at slow_cold and used at fast_hot can leave 1.16 LSB, because the trim step
+       follows the release transient and the pair's mismatch does not.
+     - breaks offset
+     - The stored code is checked at every start, on the calibration node itself.
+     - ``offset`` row (full search, ``calibration`` bench); ``reenable_offset`` (a rejected code
+       followed by the search); logic bench cases for codes two steps off
+   * - R5-4
+     - Nothing checked TRIM_IN, so a memory that was never written (63) gave up to 12 LSB of
+       offset with READY high.
+     - breaks offset
+     - 16 votes one step below and 16 one step above TRIM_IN, the half step on, the code kept
+       only if they bracket the null, 0 and 63 always rejected, TRIM_IN and TRIM_LOAD taken
+       through the EN synchroniser and captured at the start.
+     - ``logic_bench`` cases (63, 0, codes two steps off, inputs changed before READY); the
+       re-enable bench's second start with TRIM_IN at 63 (``reenable_offset`` and the project
+       row ``stored_ready``)
+   * - R5-5
+     - A frame-counter clock enable of "cycle 31" would never reload the counter after a lost
+       state.
+     - stuck sequencer
+     - Each gated group is enabled whenever its next value differs from its present one.
+     - not built yet (clock gating)

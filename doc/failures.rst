@@ -218,3 +218,59 @@ signoff runs no fewer than two mismatch samples
    and so does --samples. The record is taken at seeds 1 and 2, and seed 1 must be complete. In
    the first record the seed-2 runs were stopped early to leave the cores to seed 1, so that record
    holds seed 1 alone and lists the eight runs that gave no result.
+
+A 5 ns step limit blurred the notch
+   With KLU and a 5 ns step limit the notch bench read 41.9 to 63.0 dB over the five samples at
+   tt, where the default solver reads 60.1 to 61.1 dB. The step limit lets the integration error
+   at a sampling edge reach tens of microvolts, which is the size of the tone's residue. The notch
+   deck keeps its 1 ns limit and takes KLU alone (59.9 to 60.9 dB).
+
+A looser XSPICE truncation tolerance flipped the search
+   XSPICE holds trtol at 1, and ``set xtrtol=2`` or ``3`` made the convert deck 1.2 and 1.3 times
+   faster than KLU with a 5 ns step. In both runs the first search step voted 15 zeros of 16,
+   where the default solver and KLU vote 0 of 16, and the trim, two codes and every later vote
+   differed. The latch is not resolved accurately enough with that tolerance, so it is not used.
+
+Bank B's controls did not move in the notch deck
+   The first two-bank notch deck scaled the controls with E sources whose expressions held a
+   parameter, and ``alterparam`` with ``reset`` did not reach those expressions, so bank A ran
+   twice. The controls are now PWL sources whose levels are parameters, which ``reset`` does
+   re-evaluate, and the bank loop runs over numbers (``foreach bank 0 1``), because a string
+   compared with ``if $bank = b`` was read as a vector name.
+
+Lost-state cases captured the old stored code
+   The first logic-bench cases for unreachable states drove a new TRIM_IN at the moment they
+   forced the state. Idle lasts one cycle, while the synchroniser needs two edges, so the fresh
+   calibration took the old code. The interface asks for TRIM_IN and TRIM_LOAD to be held from
+   before EN rises, and the cases now drive them three cycles ahead of the forced state.
+
+Sampling switch overstressed its main device when it closed
+   The pass device lifted the gate line to the full boost in about 100 ps, while a plate at 0 V
+   follows through 200 ohm in about 1 ns, so the main device saw 2.79 V from gate to plate at
+   ff, 1.98 V, 125 C with a 1.75 V input. A weak pass device (0.42/2) slows the gate line to
+   about 2 ns and the main device now sees at most 1.76 V. A weak kick device did not work,
+   because the pass and hold devices feed back on each other, and a weak follower left the
+   bottom plate and the pass gate 0.15 V below ground.
+
+Turn-off device of the sampling switch over its rating
+   Xoff conducts only once the track line is a threshold below VDD, so it starts with about the
+   input plus the boost, less VDD and a threshold, across it, which is worst cold and at low
+   supply. It read 2.33 V drain to source at ff, 1.98 V, -40 C with a 1.75 V input. A slower
+   source line cannot remove that, and a low-Vt device gave nothing measurable. A boost
+   capacitor of 5 x 5 um in place of 8 x 8 um lifts the gate about 0.8 VDD above the input in
+   place of 0.92, which brings Xoff to 2.07 V, still over 1.98 V, with the sampling switch's
+   on-resistance at most 475 ohm at slow_cold. This is the first of the attempts on the
+   ``overstress`` row, which stays in ``signoff/pending``.
+
+Switch driver complement kicked past the rails
+   The fast true output coupled through the complement's gate overlap onto the lightly loaded
+   complement and kicked it 0.2 V past a rail at -40 C. A 4 x 4 um MIM (about 35 fF) on the
+   complement output keeps it within 0.04 V.
+
+Boosted devices against the substrate
+   The overstress bench reads every terminal pair, the bulk too. The boosted NMOS devices of the
+   sampling, share and calibration switches sit in the substrate, so gate to bulk reaches the
+   input plus the boost, 3.36 V at ff, 1.98 V, -40 C. Their gate oxide is shielded by the
+   inverted channel while they conduct, but the rating counts the pair all the same, and meeting
+   it needs isolated p-wells whose potential follows the switch. That is not built, and the
+   ``overstress`` row stays in ``signoff/pending`` with its best figure.

@@ -12,6 +12,7 @@ FULL_SCALE = 2.0 * VREF
 LSB_INPUT = FULL_SCALE / CODES
 LSB_NODE = LSB_INPUT / 2.0
 KEPT_READY_US = 5.0
+NEVER_WRITTEN = 63
 
 
 class RecordError(ValueError):
@@ -258,3 +259,18 @@ def stored_start(record, kept_ready_us=KEPT_READY_US):
         raise RecordError(f"the check threw the stored code {stored_code:.0f} away: READY {ready_us:.3f} us "
                           f"after EN, trim {trim_code:.0f}")
     return {"ready_us": ready_us, "trim_code": int(trim_code)}
+
+
+def rejected_start(record, kept_ready_us=KEPT_READY_US):
+    """READY time and trim code of a start from the never-written code, which the check must reject.
+
+    The record holds the READY time after EN in us and the trim code that the search then found.
+    """
+    try:
+        ready_us, trim_code = (float(word) for word in record.read_text().split())
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{record}: no READY time and trim code: {error}") from None
+    if ready_us <= kept_ready_us or trim_code == NEVER_WRITTEN:
+        raise RecordError(f"the check kept the never-written code: READY {ready_us:.3f} us after EN, "
+                          f"trim {trim_code:.0f}")
+    return {"stored_ready_us": ready_us, "searched_trim_code": int(trim_code)}

@@ -54,12 +54,25 @@ are schematics with estimated wire loads.
 | DVALID | output | logic | one CLK cycle high when DOUT holds a new valid code |
 | READY | output | logic | high once calibration has finished |
 | TRIM[5:0] | output | logic | the trim code found by calibration |
+| TRIM_IN[5:0] | input | logic | a stored trim code, held from before EN rises until READY |
+| TRIM_LOAD | input | logic | high at the rise of EN to check TRIM_IN in place of the full search |
 
-A frame is 32 clock cycles. The latency from the fourth sample to DOUT is 22 cycles, and the
-first valid code appears 6.75 us after EN rises. Calibration takes six frames: bank A holds VCM
-for one frame and is shared onto the DAC for the search, bank B is parked on VCM until the last
-vote and samples the input in the sixth frame, and READY rises 6.06 us after EN. The sequencer
-is reset by EN alone, so EN must stay low until VDD, VREF and CLK are up.
+A frame is 32 clock cycles. The latency from the fourth sample to DOUT is 22 cycles. Every rise
+of EN calibrates the comparator offset before the first conversion. With TRIM_LOAD low the
+calibration takes six frames: bank A holds VCM for one frame and is shared onto the DAC for the
+search, bank B is parked on VCM until the last vote and samples the input in the sixth frame, and
+READY rises 6.06 us after EN. The sequencer is reset by EN alone, so EN must stay low until VDD,
+VREF and CLK are up.
+
+A system that keeps the trim code (read from TRIM[5:0] after a first calibration) can start
+faster. With TRIM_LOAD high at the rise of EN, the sequencer takes TRIM_IN through the same
+synchroniser as EN and checks it instead of searching: 16 votes one step below TRIM_IN and 16 one
+step above, with the half step on. If the two majorities bracket the null, the code is kept and
+READY rises 4.06 us after EN. Otherwise (a code found at another temperature that no longer
+fits, or a memory that was never written and reads 63) the full search runs from there and READY
+rises 7.08 us after EN. Codes 0 and 63 are always rejected. A stored code is checked because the
+trim step moves by about 30% from slow_cold to fast_hot while the input pair's mismatch does not,
+so a code found at one end of the range can leave more than 1 LSB at the other.
 
 ## Results
 

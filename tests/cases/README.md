@@ -26,6 +26,10 @@ written by the project. A case for a missing file names a path that does not exi
 | overstress | `garbled.dat` | the same with a letter O in a number of the second row |
 | overstress | `truncated.dat` | the same with its last row cut after four columns |
 | sequencer_power | `*.vcd` | 2 us dumps of the sequencer scope at 32 MHz, written by `write_dumps.py` |
+| solver | `*.vcd` | 20-cycle dumps of a sequencer scope with 16 strobed votes, written by `write_dumps.py`: a reference, the same with another comparator output before the strobes, one with the last vote flipped, one with no clk and one with no definitions |
+| start | `kept.txt`, `searched.txt`, `other_code.txt` | READY time, trim code and stored code of a start: kept (4.06 us, 32), searched (7.08 us), and kept in time but on another code |
+| start | `garbled.txt`, `short.txt` | a READY record with a letter in a number, and one with its stored code missing |
+| start | `rejected.txt`, `unwritten_kept.txt`, `unwritten_trim.txt` | READY time and trim code of a start from code 63: rejected and searched, kept in time, and searched to 63 |
 
 The convert record keeps ngspice's own rows unchanged. `thin_record.py` took the 36026 rows of
 the full record and kept every row within ten of a DVALID or DOUT edge, every 400th row and the
