@@ -548,6 +548,25 @@ anywhere from 0.2 to 1.6 V. The held node moves by 0.060 LSB over 22 cycles at f
 cycle after an MSB step the node is within 0.0018 LSB of the value that its charge balance
 predicts at slow_cold (CI, ``settling``, budget 0.25 LSB).
 
+Switch ratings
+--------------
+
+Every 1.8 V device must stay within 1.98 V across any pair of its terminals. The ``overstress``
+bench checks that for the sampling, share and calibration switches with their drivers and
+boosters. It reads their devices from the netlist that the run simulates, 82 MOS devices in all,
+and takes the largest voltage across every terminal pair through a track window, the sampling
+edge and the share and calibration switches closing and opening. Its four cases start the plates
+at 0.75 V (the DAC node's level at the end of a conversion) and at 0 V (the first sample after
+power-up), with inputs of 1.6 and 1.75 V, at ff and 1.98 V, at -40 and 125 C.
+
+The row is not met and stands in ``signoff/pending``. The sampling switch's main device now
+sees at most 1.76 V when it closes, because a weak pass device lets the boosted gate rise in
+about 2 ns, which the plate can follow. Three parts remain over the rating. The turn-off device
+Xoff reaches 2.07 V from drain to source when the switch opens, and the share and calibration
+boosters reach 2.02 to 2.07 V on their pass device, timing inverters and hold device. The boosted
+NMOS devices sit in the substrate, so their gate stands up to 3.36 V above their bulk, which
+only isolated p-wells can avoid.
+
 Crossings of the operating range
 --------------------------------
 
@@ -624,6 +643,9 @@ ff, 125 C and 1.62 V, so the code error and power of that column were read by th
 script from the run's own record. The calibration bench was stopped at all four crossings
 before it finished, to leave the machine to the CI run, so the offset after calibration is not
 measured there. The re-enable bench holds it at ff, 125 C and 1.62 V in CI.
+
+These crossings were run before the sampling switch got its weak pass device and smaller boost
+capacitor and the switch driver its complement load, and have not been run again since.
 
 Power and area
 --------------

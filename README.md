@@ -147,6 +147,8 @@ make test          # the tests
 make crossed       # the crossings of the supply and temperature range, outside CI
 make records       # model records at the three corners: calibration, full-code DNL and INL, SNDR against frequency, boxcar
 make spectrum      # transistor-level spectrum at tt and fast_hot, beside the model's
+make sharing       # sharing gain of the extracted array at the three corners, which sizes the banks
+make solver        # the convert deck under other solver settings, compared edge by edge
 ```
 
 Both need numpy, scipy, pytest and matplotlib (`pip install -e ".[test]"` installs them with the
