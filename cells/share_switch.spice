@@ -4,10 +4,13 @@
 * share devices
 * On, the gate line sits about 0.9 vdd above the node, about 0.6 kohm a device at 1.35 V and
 * slow_cold. Off, it is at vss, at least 0.2 V below every plate and the node at any supply.
-Xshare0 plate0 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare1 plate1 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare2 plate2 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare3 plate3 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The devices on the gate line sit in an isolated p-well over deep n-well, tied to the bottom
+* plate of the boost capacitor, which follows the node while on and is grounded first at turn-off.
+* The gate line then never stands more than the boost above its well.
+Xshare0 plate0 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare1 plate1 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare2 plate2 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare3 plate3 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost capacitor
 * About 400 fF against some 40 fF on the gate line. The large ratio also keeps the boost node
@@ -30,9 +33,9 @@ Xground bottom off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=
 * the pass gate down. A pass device opened onto a bottom plate that was released but not yet
 * followed would drag that plate below vss. A bottom plate still grounded while the follower
 * conducts would drain the node, and so the shared charge.
-Xfollow node gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold pgate gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_enable held release bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfollow node gate bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold pgate gate held bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_enable held release bottom bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpass gate pgate top top sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlift pgate gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,8 +44,9 @@ Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.2
 * Three steps, each from the one before. The bottom plate is grounded first, with the pass device
 * still on, so the whole boosted stack slides down by the node voltage. The release line then
 * closes the pass device, and the late line pulls the gate line, by now under vdd, to vss. Pulled
-* down in any other order, the off device or the pass device would see more than vdd.
-Xoff gate vdd late vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* down in any other order, the off device or the pass device would see more than vdd. The off
+* device has a well of its own, tied to the late line.
+Xoff gate vdd late late sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * local timing
 * The off line follows the share line at once. The release line follows the slow complement, and the
