@@ -16,8 +16,10 @@ Xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Cboost_bottom bottom vss 6f
 
 * recharge while holding
+* The charge device is 2 um wide so that at opening it brings the boost node down to vdd about
+* as fast as the gate line falls. At 1 um the boost node stood 2.09 V above the falling gate.
 Xbottom bottom trackb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost path while tracking
 * The pass device is weak, so the gate line rises over about 2 ns and a plate that starts at
@@ -32,8 +34,9 @@ Xhold pgate gate bottom bottom sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * The gate is pulled down into the track line itself through a device whose gate sits at vdd.
 * Its source then stays at vdd while tracking, so no drain-source pair exceeds vdd, and the
 * sampling edge is set by the driver's falling edge alone. It has a well of its own, tied to the
-* track line.
-Xoff gate vdd track track sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* track line. It is 4 um wide because with vdd at 1.62 V its gate drive is low, and at 2 um the
+* gate line lagged the falling track line by 2.04 V under a 1.75 V input at -40 C.
+Xoff gate vdd track track sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The pass device is turned off from vdd rather than from the bottom plate. While the gate is
 * pulled down, the boosted stack slides only until the pass device opens, and the bottom plate

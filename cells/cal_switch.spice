@@ -33,7 +33,8 @@ Xhold pgate gate held bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 
 Xhold_enable held release bottom bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpass gate pgate top top sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlift pgate gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* small, as its channel charge lifts the pass gate past vdd when the release line rises
+Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * turn-off
 * in a well of its own, tied to the late line
@@ -43,12 +44,19 @@ Xoff gate vdd late late sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 * The off line follows the calibration line at once. The release line follows the slow complement, and the
 * late line follows release through a weak, long pull-up. At turn-off the three steps therefore
 * come in that order, while at turn-on all three lines move within about a ns.
-Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* The pull-down is long, so the off line falls slowly at turn-on and the ground device returns
+* its channel charge to vss instead of pulling the bottom plate under it.
+Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_p off on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_n release onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrelease_p release onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdelay_n delayed release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdelay_p delayed release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The weak pull-up is a long device whose gate stays at vss, in series with a short switch. A
+* long device switched from the release line dumped enough channel charge to lift the delayed
+* line 90 mV past vdd.
+Xdelay_p delayed release slow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslow slow vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlate_n late delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlate_p late delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
