@@ -60,9 +60,10 @@ Xslow slow vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd
 Xlate_n late delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlate_p late delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* About 20 fF each, which keeps the edges of the calibration lines from kicking these small nodes past
-* the rails.
-Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* About 20 fF on release and delayed, which keeps the edges of the calibration lines from kicking
+* these small nodes past the rails. The off line, whose pull-down is long and slow, needs
+* about 80 fF.
+Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Xrelease_load release vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xdelay_load delayed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
