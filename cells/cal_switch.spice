@@ -6,16 +6,15 @@
 * Off, with the gate at vss, they stay off for plates anywhere from 0.2 to 1.6 V, which a PMOS
 * with its gate at vdd does not at 1.62 V. On, each is about 0.8 kohm at vcm and slow_cold. They
 * are 2 um wide so that a plate starting at 0.2 V keeps up with the rising gate, which would
-* otherwise run more than vdd ahead of it. As in the share switch, they sit in an isolated p-well
-* tied to the bottom plate of the boost capacitor.
-Xcal_p0 plate_p0 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_p1 plate_p1 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_p2 plate_p2 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_p3 plate_p3 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_n0 plate_n0 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_n1 plate_n1 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_n2 plate_n2 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcal_n3 plate_n3 gate vcm bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* otherwise run more than vdd ahead of it.
+Xcal_p0 plate_p0 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_p1 plate_p1 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_p2 plate_p2 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_p3 plate_p3 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_n0 plate_n0 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_n1 plate_n1 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_n2 plate_n2 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcal_n3 plate_n3 gate vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * booster
 * The share switch's booster, device for device, with vcm in place of the DAC node. One booster
@@ -28,42 +27,32 @@ Xcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 Xground bottom off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost
-Xfollow vcm gate bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold pgate gate held bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_enable held release bottom bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfollow vcm gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold pgate gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_enable held release bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpass gate pgate top top sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlift pgate gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, as its channel charge lifts the pass gate past vdd when the release line rises
-Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * turn-off
-* in a well of its own, tied to the late line
-Xoff gate vdd late late sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoff gate vdd late vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * local timing
 * The off line follows the calibration line at once. The release line follows the slow complement, and the
 * late line follows release through a weak, long pull-up. At turn-off the three steps therefore
 * come in that order, while at turn-on all three lines move within about a ns.
-
-* The pull-down is long, so the off line falls slowly at turn-on and the ground device returns
-* its channel charge to vss instead of pulling the bottom plate under it.
-Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_p off on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_n release onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrelease_p release onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdelay_n delayed release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The weak pull-up is a long device whose gate stays at vss, in series with a short switch. A
-* long device switched from the release line dumped enough channel charge to lift the delayed
-* line 90 mV past vdd.
-Xdelay_p delayed release slow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xslow slow vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay_p delayed release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlate_n late delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlate_p late delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* About 20 fF on release and delayed, which keeps the edges of the calibration lines from kicking
-* these small nodes past the rails. The off line, whose pull-down is long and slow, needs
-* about 80 fF.
-Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* About 20 fF each, which keeps the edges of the calibration lines from kicking these small nodes past
+* the rails.
+Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xrelease_load release vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xdelay_load delayed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

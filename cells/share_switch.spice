@@ -4,13 +4,10 @@
 * share devices
 * On, the gate line sits about 0.9 vdd above the node, about 0.6 kohm a device at 1.35 V and
 * slow_cold. Off, it is at vss, at least 0.2 V below every plate and the node at any supply.
-* The devices on the gate line sit in an isolated p-well over deep n-well, tied to the bottom
-* plate of the boost capacitor, which follows the node while on and is grounded first at turn-off.
-* The gate line then never stands more than the boost above its well.
-Xshare0 plate0 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare1 plate1 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare2 plate2 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshare3 plate3 gate node bottom sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare0 plate0 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare1 plate1 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare2 plate2 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshare3 plate3 gate node vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost capacitor
 * About 400 fF against some 40 fF on the gate line. The large ratio also keeps the boost node
@@ -33,46 +30,36 @@ Xground bottom off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.7 ad=0.29 as=0.29 pd=
 * the pass gate down. A pass device opened onto a bottom plate that was released but not yet
 * followed would drag that plate below vss. A bottom plate still grounded while the follower
 * conducts would drain the node, and so the shared charge.
-Xfollow node gate bottom bottom sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xhold pgate gate held bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhold_enable held release bottom bottom sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfollow node gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhold pgate gate held vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xhold_enable held release bottom vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpass gate pgate top top sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlift pgate gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, as its channel charge lifts the pass gate past vdd when the release line rises
-Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrelease pgate release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * turn-off
 * Three steps, each from the one before. The bottom plate is grounded first, with the pass device
 * still on, so the whole boosted stack slides down by the node voltage. The release line then
 * closes the pass device, and the late line pulls the gate line, by now under vdd, to vss. Pulled
-* down in any other order, the off device or the pass device would see more than vdd. The off
-* device has a well of its own, tied to the late line.
-Xoff gate vdd late late sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* down in any other order, the off device or the pass device would see more than vdd.
+Xoff gate vdd late vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * local timing
 * The off line follows the share line at once. The release line follows the slow complement, and the
 * late line follows release through a weak, long pull-up. At turn-off the three steps therefore
 * come in that order, while at turn-on all three lines move within about a ns.
-
-* The pull-down is long, so the off line falls slowly at turn-on and the ground device returns
-* its channel charge to vss instead of pulling the bottom plate under it.
-Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoff_n off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xoff_p off on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrelease_n release onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrelease_p release onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdelay_n delayed release vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The weak pull-up is a long device whose gate stays at vss, in series with a short switch. A
-* long device switched from the release line dumped enough channel charge to lift the delayed
-* line 90 mV past vdd.
-Xdelay_p delayed release slow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xslow slow vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay_p delayed release vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlate_n late delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlate_p late delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* About 20 fF on release and delayed, which keeps the edges of the share lines from kicking
-* these small nodes past the rails. The off line, whose pull-down is long and slow, needs
-* about 80 fF.
-Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* About 20 fF each, which keeps the edges of the share lines from kicking these small nodes past
+* the rails.
+Xoff_load off vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xrelease_load release vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xdelay_load delayed vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
