@@ -271,6 +271,28 @@ Boosted devices against the substrate
    The overstress bench reads every terminal pair, the bulk too. The boosted NMOS devices of the
    sampling, share and calibration switches sit in the substrate, so gate to bulk reaches the
    input plus the boost, 3.36 V at ff, 1.98 V, -40 C. Their gate oxide is shielded by the
-   inverted channel while they conduct, but the rating counts the pair all the same, and meeting
-   it needs isolated p-wells whose potential follows the switch. That is not built, and the
-   ``overstress`` row stays in ``signoff/pending`` with its best figure.
+   inverted channel while they conduct, but the rating counts the pair all the same.
+
+Isolated wells for the boosted switches moved the calibration node
+   The second attempt on the ``overstress`` row put every boosted device in an isolated p-well
+   tied to the bottom plate of its boost capacitor, which follows the switch's source while it is
+   on and is grounded while it is off, gave the turn-off devices wells of their own on their
+   source lines, widened the sampling switch's turn-off and charge devices, and softened the
+   booster timing with longer devices and heavier loads. On the overstress bench alone that
+   brought the worst pair from 3.36 V to 2.003 V (kicks of a few mV past the 1.98 V rail), with
+   the notch, hold droop and settling rows met. In the whole sign-off, though, the calibration
+   bench at slow_cold read the shared calibration node 5.3 to 6.2 mV off zero in all three
+   mismatch samples (0.26 mV at most before), so the search ended on trim codes 53, 16 and 50
+   and the 511/512 transition fell outside the bracket. The change was taken back, and the row
+   stays in ``signoff/pending`` with the best figure of the design that stands (3.36 V). The
+   cause at slow_cold was not found in this attempt. Two parts of it are worth keeping in mind
+   for the next one: the kit's pw2dn and ps2dn well diodes stopped ngspice's gear integration in
+   the overstress deck, so the wells were simulated without their junctions, and a well switched
+   by two extra devices floated at opening and dipped to -0.10 V.
+
+Kicks past a 1.98 V rail
+   Even with the wells, kicks of a few mV past a rail remained on rail-to-rail nodes of the
+   drivers and the booster timing, through gate overlap and channel charge: 2.003 V at ff,
+   1.98 V, -40 C, and 2.008 V with a 10 ps step and a tighter tolerance. An inverter whose input
+   rises while its output sits at a 1.98 V rail couples its output past the rail before the
+   pull-down takes over, so a limit equal to the highest supply leaves no room for any kick.
