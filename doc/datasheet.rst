@@ -12,13 +12,18 @@ extracted array, with the other blocks as schematics with estimated wire loads. 
 run make the figures, and each line names its own:
 
 * CI: the whole ``signoff run`` of ``signoff/waksar.toml`` and ``signoff/cap_array.toml`` that
-  ``.ci/run`` made in a fresh clone of commit a3293fa. Transistor benches are named by their bench
-  (convert, linearity and so on), model figures by the ``model`` bench.
+  ``.ci/run`` made in a fresh clone of commit fe59b0c (2026-12-21, 14:38 to 15:15 UTC).
+  Transistor benches are named by their bench (convert, linearity and so on), model figures by
+  the ``model`` bench.
 * records: ``make records`` on commit 867f97d (2026-12-21, 04:10 UTC), the behavioural model at
   the three corners with 20 mismatch draws, outside CI.
 * spectrum: ``make spectrum`` on commits 0656a06 (transistors) and e8ca2de (model), whose
   circuits are those of the CI run (2026-12-21), the whole converter at transistor level on a
   coherent sine, outside CI.
+
+The records and the spectrum were made before the sampling switch got its weak pass device and
+smaller boost capacitor, the switch driver its complement load and the sequencer its stored-trim
+start, and have not been made again since.
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
 1.98 V, 125 C, low R and C). In the table below, typical is tt and the minimum and maximum are
@@ -96,24 +101,38 @@ Characteristics
      - cycles
      -
    * - Calibration time
-     - EN rise to READY, 3 samples per corner
+     - EN rise to READY, full search, 3 samples per corner
      - 6.06
      - 6.06
      - 6.06
      - us
      - CI, calibration
+   * - Calibration time
+     - EN rise to READY, stored code kept
+     - 4.06
+     - 4.06
+     - 4.06
+     - us
+     - CI, convert and linearity
+   * - Calibration time
+     - EN rise to READY, stored code 63 rejected, then searched, ff, 125 C, 1.62 V
+     -
+     -
+     - 7.08
+     - us
+     - CI, reenable
    * - End-point linearity error
      - nine DC inputs over 90% of full scale, transistors
      - 0.191
      - 0.191
-     - 0.381
+     - 0.497
      - LSB
      - CI, linearity
    * - Gain error
      - end points of the linearity bench
-     - -0.60
-     - +0.45
-     - +1.75
+     - -0.62
+     - +0.46
+     - +1.81
      - %
      - CI, linearity
    * - DNL
@@ -201,17 +220,17 @@ Characteristics
      - dB
      - spectrum
    * - Rejection of a 1 MHz tone
-     - against DC of equal amplitude, worst phase, 5 samples, transistors
-     - 58.7
-     - 60.5
-     - 60.5
+     - against DC of equal amplitude, worst phase and bank, 5 samples, transistors
+     - 58.5
+     - 59.9
+     - 60.8
      - dB
      - CI, notch
    * - Power
      - converting, transistors and sequencer estimate
-     - 0.326
-     - 0.406
-     - 0.567
+     - 0.368
+     - 0.457
+     - 0.624
      - mW
      - CI, convert
    * - Bias start-up
@@ -313,24 +332,24 @@ inputs as the code plus the final DAC-node residue. The inputs span 2.16 V, 921.
      - fast_hot
      - Run
    * - Gain error
-     - +0.45%
-     - -0.60%
-     - +1.75%
+     - +0.46%
+     - -0.62%
+     - +1.81%
      - CI, linearity
    * - End-point linearity error, nine inputs
      - 0.191 LSB
-     - 0.381 LSB
-     - 0.252 LSB
+     - 0.497 LSB
+     - 0.231 LSB
      - CI, linearity
    * - Model against transistors, difference of linearity error
-     - 0.102 LSB
-     - 0.301 LSB
-     - 0.122 LSB
+     - 0.103 LSB
+     - 0.416 LSB
+     - 0.101 LSB
      - CI, linearity
    * - Worst code error, five DC levels with a 0.2 V, 1 MHz interferer
      - 2 LSB
-     - 2 LSB
-     - 7 LSB
+     - 3 LSB
+     - 8 LSB
      - CI, convert
    * - DNL, every code, worst of 20 draws (nominal array)
      - 0.262 (0.177) LSB
@@ -358,7 +377,9 @@ separate units in one deck with the kit's own mismatch statistics. Most of the D
 there without mismatch. It repeats every 16 codes and peaks at codes 256 and 768, because the
 wiring of the extracted array makes the upper bits slightly heavier than the sum of the lower
 ones. Note that the model reads 0.24 LSB of INL at slow_cold where the nine transistor points
-read 0.38 LSB, so the records are not a bound on the transistors.
+read 0.50 LSB, so the records are not a bound on the transistors. The slow_cold figure rose from
+0.38 LSB when the sampling switch's boost was lowered to about 0.8 VDD to keep its turn-off
+device within its rating, because the switch then tracks a 1.5 V input with less overdrive.
 
 .. image:: records/linearity.png
 
@@ -375,7 +396,9 @@ sample of the calibration bench (three mismatch samples at each corner). That be
 transition with inputs of -0.75 and +0.75 LSB on each bank, so 0.75 LSB is the finest bound it
 can give. Its transistors are noiseless. The re-enable bench repeats the bracket after EN has
 dropped and risen with full scale held in the idle bank and on the input, at ff, 125 C and
-1.62 V, and reads 0.75 LSB.
+1.62 V. Its first start keeps the stored centre code (32) and its second is given the
+never-written code 63, which the check rejects before the search runs (trim 31, READY 7.08 us
+after EN). It reads 0.75 LSB.
 
 The model adds the noise that the transistor benches lack. For each mismatch seed it takes the
 offset, trim step and half step from the trim bench's own deck at that seed and corner, then runs
@@ -515,10 +538,15 @@ Boxcar response
      - slow_cold
      - fast_hot
      - Run
-   * - Rejection of a 1 MHz tone, worst phase and sample
-     - 60.5 dB
-     - 59.5 dB
+   * - Rejection of a 1 MHz tone, worst phase and sample, bank A
+     - 59.9 dB
+     - 60.8 dB
      - 58.7 dB
+     - CI, notch
+   * - Rejection of a 1 MHz tone, worst phase and sample, bank B
+     - 60.1 dB
+     - 61.4 dB
+     - 58.5 dB
      - CI, notch
    * - Depth at 1 and 3 MHz, worst phase, worst of 20 draws (nominal array)
      - 61.6 (62.1) dB
@@ -531,7 +559,8 @@ Boxcar response
      - 65.8 (67.6) dB
      - records
 
-The notch row is measured at transistor level on the shared DAC-node voltage. The curve below is
+The notch row is measured at transistor level on the shared DAC-node voltage, for each bank in
+turn with the other bank's controls held low, and the worse bank is judged. The curve below is
 the model's, from DC to 4 MHz. The depth is about 60 dB rather than unlimited because the
 neighbouring capacitors of a bank couple by about 4 fF on the extracted array, and the 1 and
 3 MHz depths are equal because the four-sample response is symmetric about 2 MHz.
@@ -545,7 +574,7 @@ While a bank is shared onto the DAC, the other bank's plates follow the input. T
 calibration switches are NMOS devices held with their gates at VSS, so they stay off for plates
 anywhere from 0.2 to 1.6 V. The held node moves by 0.060 LSB over 22 cycles at ff, 125 C and
 1.62 V with the other bank's plates at 0.2 and 1.6 V (CI, ``hold_droop``, budget 0.25 LSB). One
-cycle after an MSB step the node is within 0.0018 LSB of the value that its charge balance
+cycle after an MSB step the node is within 0.0014 LSB of the value that its charge balance
 predicts at slow_cold (CI, ``settling``, budget 0.25 LSB).
 
 Switch ratings
@@ -650,9 +679,11 @@ capacitor and the switch driver its complement load, and have not been run again
 Power and area
 --------------
 
-At tt the converter draws 0.406 mW while converting (CI, convert): 0.240 mW from VDD and VREF in
-the transistors and 0.167 mW estimated for the synthesised sequencer from the run's own
-activity. The figures are 0.326 mW at slow_cold and 0.567 mW at fast_hot.
+At tt the converter draws 0.457 mW while converting (CI, convert): 0.241 mW from VDD and VREF in
+the transistors and 0.216 mW estimated for the synthesised sequencer from the run's own
+activity. The figures are 0.368 mW at slow_cold and 0.624 mW at fast_hot. The sequencer's share
+grew from 0.167 mW with the stored-trim start, whose synchroniser, stored copy and flags add 22
+flip-flops on the free-running clock.
 
 The drawn capacitor array occupies 69 218 um2 (``cap_array.area_um2`` of the array's sign-off),
 3300 units of 2 x 2 um at a 3.6 x 5.0 um pitch, dummies included. The row pitch is set by the

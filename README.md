@@ -83,36 +83,44 @@ converter figure is simulated on the extracted capacitor array, with the other b
 schematics with estimated wire loads. The last column names the run:
 
 - CI: the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that `.ci/run`
-  made in a fresh clone of commit a3293fa, with the bench after the comma. Both verdicts were
-  SIGNOFF PASS.
+  made in a fresh clone of commit fe59b0c, with the bench after the comma. The converter's
+  verdict was SIGNOFF OPEN, because the `overstress` row is not met and stands in
+  `signoff/pending`. Every other row was met. The array's verdict was SIGNOFF PASS.
 - records: `make records` on commit 867f97d, the behavioural model with 20 mismatch draws.
-- spectrum: `make spectrum` on commits 0656a06 and e8ca2de (the circuits of the CI run), the whole
-  converter at transistor level at tt and fast_hot, one mismatch seed.
+- spectrum: `make spectrum` on commits 0656a06 and e8ca2de, the whole converter at transistor
+  level at tt and fast_hot, one mismatch seed.
+
+The records and the spectrum were made before the sampling switch and its driver were changed
+for their ratings and before the stored-trim start, and have not been made again since.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Run |
 |---|---|---|---|---|---|---|
-| End-point linearity error | nine DC inputs over 90% of full scale | 2 LSB | 0.191 | 0.191 | 0.381 LSB | CI, linearity |
-| Model against transistors | difference of that linearity error | 1 LSB | 0.102 | 0.102 | 0.301 LSB | CI, linearity |
-| Gain error | end points of the linearity bench | | -0.60 | +0.45 | +1.75 % | CI, linearity |
-| Code error | five DC levels with a 0.2 V, 1 MHz interferer | 16 LSB | 2 | 2 | 7 LSB | CI, convert |
+| End-point linearity error | nine DC inputs over 90% of full scale | 2 LSB | 0.191 | 0.191 | 0.497 LSB | CI, linearity |
+| Model against transistors | difference of that linearity error | 1 LSB | 0.101 | 0.103 | 0.416 LSB | CI, linearity |
+| Gain error | end points of the linearity bench | | -0.62 | +0.46 | +1.81 % | CI, linearity |
+| Code error | five DC levels with a 0.2 V, 1 MHz interferer | 16 LSB | 2 | 2 | 8 LSB | CI, convert |
 | DNL, INL | every code, worst of 20 draws, model | | 0.231, 0.235 | 0.262, 0.276 | 0.300, 0.327 LSB | records |
 | Offset before calibration | 20 samples per corner, lowest and highest | | -2.21 | | +1.83 LSB | CI, trim |
 | Offset after calibration | bound per bank, 3 samples per corner, noiseless | 1 LSB | | | 0.75 LSB | CI, calibration |
 | Offset after calibration | sigma and worst of 20 x 500 noisy searches, model | | 0.108, 0.414 | 0.129, 0.472 | 0.145, 0.568 LSB | records |
-| Calibration time | EN rise to READY | 10 us | 6.06 | 6.06 | 6.06 us | CI, calibration |
+| Calibration time | EN rise to READY, full search | 10 us | 6.06 | 6.06 | 6.06 us | CI, calibration |
+| Calibration time | EN rise to READY, stored code kept | | 4.06 | 4.06 | 4.06 us | CI, convert and linearity |
+| Calibration time | stored code 63 rejected, then searched, ff, 125 C, 1.62 V (project row) | 10 us | | | 7.08 us | CI, reenable |
 | Trim steps to spare | 20 samples | 1 | 22 | 24 | 25 | CI, trim |
 | Input-referred noise | .noise estimate | 1.1 mV | 0.245 | 0.301 | 0.382 mV | CI, noise |
-| Rejection of a 1 MHz tone | worst phase, 5 samples | 34 dB | 58.7 | 60.5 | 60.5 dB | CI, notch |
+| Rejection of a 1 MHz tone | worst phase and bank, 5 samples | 34 dB | 58.5 | 59.9 | 60.8 dB | CI, notch |
 | SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.9 | 59.2 | 59.7 dB | CI, model |
 | SNDR | 495 kHz at -1 dBFS, worst of 20 draws, model | | 55.6 | 56.0 | 56.3 dB | records |
 | SNDR | 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors | | 60.8 | 61.0 | 61.0 dB | spectrum |
-| Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.326 | 0.406 | 0.567 mW | CI, convert |
-| Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0018 LSB | CI, settling |
+| Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.368 | 0.457 | 0.624 mW | CI, convert |
+| Sampling instants | largest departure from 250 ns in the convert run (project row) | 10 ps | 0.0 | 1.0 | 2.0 ps | CI, convert |
+| Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0014 LSB | CI, settling |
 | Hold droop | ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | CI, hold_droop |
-| Offset after an EN drop at full scale | ff, 125 C, 1.62 V (project row) | 1 LSB | | | 0.75 LSB | CI, reenable |
+| Offset after an EN drop at full scale | ff, 125 C, 1.62 V, stored code 63 rejected (project row) | 1 LSB | | | 0.75 LSB | CI, reenable |
+| Switch terminal voltages | any pair, ff, 1.98 V, -40 and 125 C (project row, not met) | 1.98 V | 3.33 | | 3.36 V | CI, overstress |
 | Bias start-up | supplies rising from zero (project row) | 1000 ns | 10.4 | 11.3 | 12.6 ns | CI, bias |
 | Sequencer bench | failures and unknown outputs | 0 | | 0 and 0 | | CI, logic |
-| Routed sequencer | setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 6.69 ns, 0.122 ns, 0 | | CI, flow |
+| Routed sequencer | setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 6.71 ns, 0.131 ns, 0 | | CI, flow |
 | Drawn array alone | linearity of either bank, 5 samples | 2 LSB | 0.125 | 0.136 | 0.150 LSB | CI, array |
 | Drawn array | DRC errors (KLayout and Magic), LVS | 0, match | | 0 and 0, match | | CI, cap_array |
 | Area | drawn array; whole converter estimated | | | 0.069; 0.11 mm2 | | CI, cap_array; estimate |
@@ -130,7 +138,8 @@ The specification promises 1.62 to 1.98 V at any temperature from -40 to 125 C, 
 corners hold only its extremes. `make crossed` runs the whole converter and the shortest bench of
 each block at ss, -40 C, 1.98 V; at ff, 125 C, 1.62 V; and with resistors and capacitors at the
 corner opposite to the transistors, outside CI, against the same limits. Every figure measured there met its limit: linearity was at most 0.53 LSB and the code error of the convert bench at most 8 LSB. The offset after calibration was not measured at the crossings, because that run was stopped for time. The
-figures are in the datasheet.
+figures are in the datasheet. That run came before the sampling switch, its driver and the sequencer were
+changed for the switch ratings and the stored-trim start, and has not been repeated since.
 
 ## Getting started
 
@@ -176,25 +185,48 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The fresh-clone run of `.ci/run` on commit a3293fa took 103 minutes on 8 cores with
-`signoff run -j 8` and nothing else on the machine: 3 minutes to build and test, 87 minutes for
-the rows of `signoff/waksar.toml`, 13 minutes for its three planted faults and 3 minutes for
-`signoff/cap_array.toml`. That is far over the 30 minutes aimed at. The times below are the wall
-time of each run in that CI run.
+The fresh-clone run of `.ci/run` on commit fe59b0c took 36 minutes (14:38 to 15:15 UTC) on
+8 cores with `signoff run -j 8` and nothing else on the machine, and used 200 CPU minutes
+(11 944 s user and 73 s system time of `.ci/run` and everything it started). Building and the
+tests took 1 minute, the rows of `signoff/waksar.toml` 29 minutes, its three planted faults
+6 minutes and `signoff/cap_array.toml` half a minute. On a machine with 2 cores the same CPU
+time implies about 100 minutes. The specification aims at 30 minutes on 8 cores, which this
+does not reach: the nine full-search calibration runs alone take 74 CPU minutes, and signoff
+starts the runs of the locked rows before those of the project's own rows.
 
-| Bench | Simulated time | Time a run | Runs in CI |
-|---|---|---|---|
-| convert | 10.9 us | 23 to 24 min | 3 |
-| calibration | 9.9 us | 22 to 23 min | 9 |
-| linearity | 14.9 us | 33 min | 3 |
-| reenable | 17.95 us | 33 min | 1 |
-| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 5.3 min | 3 |
-| trim | three 12-step bisections and a 6-step search | 18 to 32 s | 60 |
-| notch | four 1.06 us runs | 87 to 111 s | 15 |
-| noise | .noise and short transients | 21 to 24 s | 3 |
-| logic | RTL | seconds | 1 |
-| flow | stock OpenROAD flow | about 7 min | 1 |
-| cap_array sign-off | layout, extraction, DRC, LVS, 15 array runs, one layout fault | 3 min | 1 |
+Runs start in the order of the rows that need them, the locked rows first. In that run the
+convert, linearity and calibration runs of the locked rows started first, and the re-enable run,
+the longest of the project's rows, started 19 minutes in, first among them, and ended 28.7
+minutes in, just before the last of the rows. The table gives the time of each run, one
+ngspice thread each, from its folder in that run.
+
+| Bench | Simulated time | Time a run | Runs | CPU minutes |
+|---|---|---|---|---|
+| calibration | 9.9 us, full search | 7.1 to 9.0 min | 9 | 73.6 |
+| linearity | 12.9 us, stored start | 10.3 to 10.5 min | 3 | 31.3 |
+| convert | 8.9 us, stored start | 6.6 to 7.1 min | 3 | 20.6 |
+| notch | eight 1.06 us runs, both banks | about 1 min | 15 | 15.2 |
+| trim | three 12-step bisections and a 6-step search | 10 to 14 s | 60 | 12.2 |
+| reenable | 17 us, a kept and a rejected start | 9.5 min | 1 | 9.5 |
+| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.2 min | 3 | 6.7 |
+| flow | stock OpenROAD flow, 2 threads | 5.4 min | 1 | at most 11 |
+| noise, hold_droop, settling, bias, overstress, logic | short decks and the RTL benches | seconds | 11 | 1.5 |
+| faults | trim_on_wrong_outputs (60 trim runs), short_msb (array rebuilt, 3 model runs), majority_of_eight | 6.1 min in all | 64 | 19.1 and the rebuild |
+
+The whole-converter decks run with KLU and a 5 ns step limit, and every clock edge crosses
+mid-supply on a PWL breakpoint. The run of `make solver` (2026-12-21, 13:07 UTC) took the
+circuits and sequencer of commit f00610f with the clock, solver and sampling-instant lines of
+the convert deck as committed in bb4b872, before the stored-trim start, so the deck still ran
+the full search. It ran that deck at tt four ways and compared the sequencer's dumps clock edge
+by clock edge. With KLU and the 5 ns limit every decision, vote, trim bit, READY edge and code
+was the same as with the kit's default sparse solver and no step limit, and the run took 12.6
+minutes against 16, both with other runs sharing the machine. With the XSPICE truncation tolerance at 2 or 3 the
+first search step voted 15 zeros of 16 where both others voted none, so that setting is not
+used. In the same run the sampling instants were 250 ns apart within 2 ps. The notch deck takes
+KLU alone: with the 5 ns limit its rejection scattered from 41.9 to 63.0 dB over five samples,
+against 60.1 to 61.1 dB with the default solver and 59.9 to 60.9 dB with KLU. The trim deck
+gained nothing from KLU and keeps the default solver, and the short block decks (settling, hold
+droop, bias, overstress, noise) keep theirs too.
 
 `make records` takes about 15 minutes on three cores, and `make spectrum` about 70 minutes on
 eight cores for one mismatch seed (6.1 CPU hours).
