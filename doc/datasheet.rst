@@ -309,7 +309,11 @@ rejected. A rejected code is followed by the full search on the same shared bank
      - 7.08 us
 
 The READY times are those of the transistor benches (convert and linearity for a kept code,
-reenable for a rejected one, calibration for the full search). A kept code is either the code
+reenable for a rejected one, calibration for the full search). The convert and linearity benches
+start from the stored centre code (32), which the check keeps on the nominal circuit at every
+corner, and each fails if READY comes later than 5 us after EN or the trim differs from the
+stored code, because then the check has thrown the code away. The re-enable bench fails if its
+second start keeps the code 63. The calibration bench keeps the full search. A kept code is either the code
 that a search would find or one above it, because the check brackets the null over two steps
 where the search's last step brackets it over one. The offset after a kept code is therefore
 within 1.5 trim steps in place of 0.5, at most 0.46 LSB at the DAC node at fast_hot, which is
