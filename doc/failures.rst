@@ -284,11 +284,17 @@ Isolated wells for the boosted switches moved the calibration node
    bench at slow_cold read the shared calibration node 5.3 to 6.2 mV off zero in all three
    mismatch samples (0.26 mV at most before), so the search ended on trim codes 53, 16 and 50
    and the 511/512 transition fell outside the bracket. The change was taken back, and the row
-   stays in ``signoff/pending`` with the best figure of the design that stands (3.36 V). The
-   cause at slow_cold was not found in this attempt. Two parts of it are worth keeping in mind
-   for the next one: the kit's pw2dn and ps2dn well diodes stopped ngspice's gear integration in
-   the overstress deck, so the wells were simulated without their junctions, and a well switched
-   by two extra devices floated at opening and dipped to -0.10 V.
+   stays in ``signoff/pending`` with the best figure of the design that stands (3.36 V). A
+   calibration run of that version at slow_cold with the bank plates saved (two mismatch
+   samples) shows where it goes wrong: both sides of bank A held the same voltage within 5 uV
+   after the calibration frame, but when the share switches closed the DAC nodes landed about
+   75 mV below the level that charge sharing gives, and 5.3 and 5.7 mV apart. The share switch's
+   turn-on drains the DAC node into its well while the boost capacitor's bottom plate is still
+   near ground, by an amount that the mismatch of the booster devices sets. Two more parts are
+   worth keeping in mind for the next attempt: the kit's pw2dn and ps2dn well diodes stopped
+   ngspice's gear integration in the overstress deck, so the wells were simulated without their
+   junctions, and a well switched by two extra devices floated at opening and dipped to
+   -0.10 V.
 
 Kicks past a 1.98 V rail
    Even with the wells, kicks of a few mV past a rail remained on rail-to-rail nodes of the
