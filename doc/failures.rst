@@ -288,9 +288,10 @@ Isolated wells for the boosted switches moved the calibration node
    calibration run of that version at slow_cold with the bank plates saved (two mismatch
    samples) shows where it goes wrong: both sides of bank A held the same voltage within 5 uV
    after the calibration frame, but when the share switches closed the DAC nodes landed about
-   75 mV below the level that charge sharing gives, and 5.3 and 5.7 mV apart. The share switch's
-   turn-on drains the DAC node into its well while the boost capacitor's bottom plate is still
-   near ground, by an amount that the mismatch of the booster devices sets. Two more parts are
+   75 mV below the level that charge sharing gives, and 5.3 and 5.7 mV apart. The likely path is
+   the share switch's well, tied to the boost capacitor's bottom plate, which sits near ground as
+   the switch starts to close, so that the node's charge goes into it by an amount that the
+   booster's mismatch sets. That path was not traced node by node. Two more parts are
    worth keeping in mind for the next attempt: the kit's pw2dn and ps2dn well diodes stopped
    ngspice's gear integration in the overstress deck, so the wells were simulated without their
    junctions, and a well switched by two extra devices floated at opening and dipped to
