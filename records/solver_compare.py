@@ -1,9 +1,10 @@
 """Sequencer activity of two convert runs, compared clock edge by clock edge."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+from waksar.vcd import scope_variables
 
 SCOPE = "waksar_sequencer_cosim/sequencer"
 FIRST_STEP_VOTES = 16
@@ -24,15 +25,7 @@ def read_edges(vcd, scope=SCOPE):
     if not marker:
         raise CompareError(f"{vcd} has no definitions section")
 
-    path, names = [], {}
-    for token in re.finditer(r"\$(scope|upscope|var)\b(.*?)\$end", header, re.S):
-        kind, fields = token.group(1), token.group(2).split()
-        if kind == "scope":
-            path.append(fields[1])
-        elif kind == "upscope":
-            path.pop()
-        elif "/".join(path) == scope:
-            names[fields[2]] = fields[3]
+    names = {code: name for code, (name, _, _) in scope_variables(header, scope).items()}
     clock = [code for code, name in names.items() if name == "clk"]
     if len(clock) != 1:
         raise CompareError(f"{vcd} has no single clk under {scope}")

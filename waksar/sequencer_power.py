@@ -8,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from waksar.vcd import scope_variables
+
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "waksar_sequencer.sv"
 LIBERTY_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
@@ -36,7 +38,6 @@ def read_activity(vcd, scope=VCD_SCOPE, start_ns=0.0):
 
     Only the time from start_ns on is counted, so a run can leave out its calibration.
     """
-    path, variables, bits = [], {}, {}
     scale_ps = None
     text = vcd.read_text(errors="replace")
     header, _, body = text.partition("$enddefinitions")
@@ -47,18 +48,7 @@ def read_activity(vcd, scope=VCD_SCOPE, start_ns=0.0):
     timescale = re.search(r"\$timescale\s*(\d+)\s*(fs|ps|ns|us|ms|s)\s*\$end", header)
     if timescale:
         scale_ps = int(timescale.group(1)) * units[timescale.group(2)]
-    for token in re.finditer(r"\$(scope|upscope|var)\b(.*?)\$end", header, re.S):
-        kind, fields = token.group(1), token.group(2).split()
-        if kind == "scope":
-            path.append(fields[1])
-        elif kind == "upscope":
-            path.pop()
-        elif "/".join(path) == scope and fields[0] in ("wire", "reg", "logic"):
-            width, code, name = int(fields[1]), fields[2], fields[3]
-            lsb = 0
-            if width > 1 and len(fields) > 4:
-                lsb = min(int(x) for x in re.findall(r"-?\d+", fields[4]))
-            variables[code] = (name, width, lsb)
+    variables = scope_variables(header, scope)
     if scale_ps is None or not variables:
         raise PowerError(f"{vcd} has no timescale or nothing under {scope}")
 

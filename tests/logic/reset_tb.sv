@@ -36,6 +36,17 @@ module reset_tb;
 
     always @(negedge clk) dec <= $random(seed) & 1;
 
+    // EN high for some cycles, dropped off the clock edge, then the outputs a few cycles later
+    task automatic drop_enable(int cycles, real offset, string when);
+        en = 1'b1;
+        repeat (cycles) @(posedge clk);
+        #(offset);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #(5.0);
+        count_unknown(when);
+    endtask
+
     initial begin
         // From power-up with EN low
         repeat (3) @(posedge clk);
@@ -43,30 +54,10 @@ module reset_tb;
         count_unknown("power-up");
 
         // From the middle of a stored-code start, of a search and of a conversion
-        en = 1'b1;
-        repeat (50) @(posedge clk);
-        #(9.0);
-        en = 1'b0;
-        repeat (3) @(posedge clk);
-        #(5.0);
-        count_unknown("checking");
-
-        en = 1'b1;
-        repeat (100) @(posedge clk);
-        #(9.0);
-        en = 1'b0;
-        repeat (3) @(posedge clk);
-        #(5.0);
-        count_unknown("calibrating");
-
+        drop_enable(50, 9.0, "checking");
+        drop_enable(100, 9.0, "calibrating");
         trim_load = 1'b0;
-        en = 1'b1;
-        repeat (200) @(posedge clk);
-        #(21.0);
-        en = 1'b0;
-        repeat (3) @(posedge clk);
-        #(5.0);
-        count_unknown("converting");
+        drop_enable(200, 21.0, "converting");
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
