@@ -12,7 +12,8 @@ extracted array, with the other blocks as schematics with estimated wire loads. 
 run make the figures, and each line names its own:
 
 * CI: the whole ``signoff run`` of ``signoff/waksar.toml`` and ``signoff/cap_array.toml`` that
-  ``.ci/run`` made in a fresh clone of commit fe59b0c (2026-12-21, 14:38 to 15:15 UTC).
+  ``.ci/run`` made in a fresh clone of commit 4ee7330 (2026-12-21, 15:28 to 16:01 UTC). A
+  fresh-clone run of commit fe59b0c, whose circuits are the same, gave every figure the same.
   Transistor benches are named by their bench (convert, linearity and so on), model figures by
   the ``model`` bench.
 * records: ``make records`` on commit 867f97d (2026-12-21, 04:10 UTC), the behavioural model at

@@ -83,7 +83,8 @@ converter figure is simulated on the extracted capacitor array, with the other b
 schematics with estimated wire loads. The last column names the run:
 
 - CI: the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that `.ci/run`
-  made in a fresh clone of commit fe59b0c, with the bench after the comma. The converter's
+  made in a fresh clone of commit 4ee7330, with the bench after the comma. A fresh-clone run of
+  commit fe59b0c, whose circuits are the same, gave every figure the same. The converter's
   verdict was SIGNOFF OPEN, because the `overstress` row is not met and stands in
   `signoff/pending`. Every other row was met. The array's verdict was SIGNOFF PASS.
 - records: `make records` on commit 867f97d, the behavioural model with 20 mismatch draws.
@@ -185,33 +186,34 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The fresh-clone run of `.ci/run` on commit fe59b0c took 36 minutes (14:38 to 15:15 UTC) on
-8 cores with `signoff run -j 8` and nothing else on the machine, and used 200 CPU minutes
-(11 944 s user and 73 s system time of `.ci/run` and everything it started). Building and the
-tests took 1 minute, the rows of `signoff/waksar.toml` 29 minutes, its three planted faults
+The fresh-clone run of `.ci/run` on commit 4ee7330 took 33 minutes (15:28 to 16:01 UTC) on
+8 cores with `signoff run -j 8` and nothing else on the machine, and used 172 CPU minutes
+(10 253 s user and 64 s system time of `.ci/run` and everything it started). Building and the
+tests took 1 minute, the rows of `signoff/waksar.toml` 26 minutes, its three planted faults
 6 minutes and `signoff/cap_array.toml` half a minute. On a machine with 2 cores the same CPU
-time implies about 100 minutes. The specification aims at 30 minutes on 8 cores, which this
-does not reach: the nine full-search calibration runs alone take 74 CPU minutes, and signoff
-starts the runs of the locked rows before those of the project's own rows.
+time implies about 86 minutes. The run on fe59b0c took 36 minutes and 200 CPU minutes. The
+specification aims at 30 minutes on 8 cores, which this does not reach: the nine full-search
+calibration runs alone take an hour of CPU, and signoff starts the runs of the locked rows
+before those of the project's own rows.
 
-Runs start in the order of the rows that need them, the locked rows first. In that run the
-convert, linearity and calibration runs of the locked rows started first, and the re-enable run,
-the longest of the project's rows, started 19 minutes in, first among them, and ended 28.7
-minutes in, just before the last of the rows. The table gives the time of each run, one
+Runs start in the order of the rows that need them, the locked rows first. In the run on 4ee7330
+the convert, linearity and calibration runs of the locked rows started first, and the re-enable
+run, the longest of the project's rows, started 15.7 minutes in, first among them, and ended
+25.9 minutes in, just before the last of the rows. The table gives the time of each run, one
 ngspice thread each, from its folder in that run.
 
 | Bench | Simulated time | Time a run | Runs | CPU minutes |
 |---|---|---|---|---|
-| calibration | 9.9 us, full search | 7.1 to 9.0 min | 9 | 73.6 |
-| linearity | 12.9 us, stored start | 10.3 to 10.5 min | 3 | 31.3 |
-| convert | 8.9 us, stored start | 6.6 to 7.1 min | 3 | 20.6 |
-| notch | eight 1.06 us runs, both banks | about 1 min | 15 | 15.2 |
-| trim | three 12-step bisections and a 6-step search | 10 to 14 s | 60 | 12.2 |
-| reenable | 17 us, a kept and a rejected start | 9.5 min | 1 | 9.5 |
-| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.2 min | 3 | 6.7 |
-| flow | stock OpenROAD flow, 2 threads | 5.4 min | 1 | at most 11 |
-| noise, hold_droop, settling, bias, overstress, logic | short decks and the RTL benches | seconds | 11 | 1.5 |
-| faults | trim_on_wrong_outputs (60 trim runs), short_msb (array rebuilt, 3 model runs), majority_of_eight | 6.1 min in all | 64 | 19.1 and the rebuild |
+| calibration | 9.9 us, full search | 6.3 to 7.1 min | 9 | 60.5 |
+| linearity | 12.9 us, stored start | 7.4 to 7.8 min | 3 | 22.9 |
+| convert | 8.9 us, stored start | 4.9 to 5.2 min | 3 | 15.2 |
+| notch | eight 1.06 us runs, both banks | 0.8 to 1.1 min | 15 | 14.3 |
+| trim | three 12-step bisections and a 6-step search | about 12 s | 60 | 12.0 |
+| reenable | 17 us, a kept and a rejected start | 10.2 min | 1 | 10.2 |
+| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.3 min | 3 | 6.9 |
+| flow | stock OpenROAD flow, 2 threads | 5.7 min | 1 | at most 11.4 |
+| noise, hold_droop, settling, bias, overstress, logic | short decks and the RTL benches | seconds | 11 | 1.6 |
+| faults | trim_on_wrong_outputs (60 trim runs), short_msb (array rebuilt, 3 model runs), majority_of_eight | 5.8 min in all | 64 | 17.9 and the rebuild |
 
 The whole-converter decks run with KLU and a 5 ns step limit, and every clock edge crosses
 mid-supply on a PWL breakpoint. The run of `make solver` (2026-12-21, 13:07 UTC) took the
