@@ -43,7 +43,7 @@ Vlevel_n level_n 0 pwl(0 {vicm + 0.4 * half_scale}
 Vtone_p input_p_source level_p sin(0 {tone_peak} 1Meg 0 0 20)
 Vtone_n input_n_source level_n sin(0 {-tone_peak} 1Meg 0 0 20)
 
-* KLU and a 5 ns step limit give the same decisions as the default solver in a third less time
+* KLU and a 5 ns step limit give the same decisions as the default solver in a fifth less time
 .option klu
 .tran 1n 8.9u 0 5n
 .control

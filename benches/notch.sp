@@ -74,41 +74,41 @@ foreach bank 0 1
   alterparam dc_level=0
   alterparam tone_level=0
   alterparam phase=0
-    reset
-    tran 0.1n 1062.5n 0 1n
-    meas tran node_p find v(dacp) at=1062.5n > /dev/null
-    meas tran node_n find v(dacn) at=1062.5n > /dev/null
-    let node = node_p - node_n
-    set node_zero = "$&node"
-    destroy all
+  reset
+  tran 0.1n 1062.5n 0 1n
+  meas tran node_p find v(dacp) at=1062.5n > /dev/null
+  meas tran node_n find v(dacn) at=1062.5n > /dev/null
+  let node = node_p - node_n
+  set node_zero = "$&node"
+  destroy all
 
   alterparam dc_level=1
-    reset
-    tran 0.1n 1062.5n 0 1n
-    meas tran node_p find v(dacp) at=1062.5n > /dev/null
-    meas tran node_n find v(dacn) at=1062.5n > /dev/null
-    let node = node_p - node_n
-    set node_dc = "$&node"
-    destroy all
+  reset
+  tran 0.1n 1062.5n 0 1n
+  meas tran node_p find v(dacp) at=1062.5n > /dev/null
+  meas tran node_n find v(dacn) at=1062.5n > /dev/null
+  let node = node_p - node_n
+  set node_dc = "$&node"
+  destroy all
 
   alterparam dc_level=0
   alterparam tone_level=1
-    reset
-    tran 0.1n 1062.5n 0 1n
-    meas tran node_p find v(dacp) at=1062.5n > /dev/null
-    meas tran node_n find v(dacn) at=1062.5n > /dev/null
-    let node = node_p - node_n
-    set node_tone0 = "$&node"
-    destroy all
+  reset
+  tran 0.1n 1062.5n 0 1n
+  meas tran node_p find v(dacp) at=1062.5n > /dev/null
+  meas tran node_n find v(dacn) at=1062.5n > /dev/null
+  let node = node_p - node_n
+  set node_tone0 = "$&node"
+  destroy all
 
   alterparam phase=90
-    reset
-    tran 0.1n 1062.5n 0 1n
-    meas tran node_p find v(dacp) at=1062.5n > /dev/null
-    meas tran node_n find v(dacn) at=1062.5n > /dev/null
-    let node = node_p - node_n
-    set node_tone90 = "$&node"
-    destroy all
+  reset
+  tran 0.1n 1062.5n 0 1n
+  meas tran node_p find v(dacp) at=1062.5n > /dev/null
+  meas tran node_n find v(dacn) at=1062.5n > /dev/null
+  let node = node_p - node_n
+  set node_tone90 = "$&node"
+  destroy all
 
   * The residue of a linear system is a cosine in the tone's phase, so the worst over phase is
   * the length of the 0 and 90 degree pair.

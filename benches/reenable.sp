@@ -56,11 +56,9 @@ wrdata reenable.txt v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dou
 meas tran first_enable when v(en)=$&threshold rise=1
 meas tran first_ready when v(ready)=$&threshold rise=1
 let first_ready_us = (first_ready - first_enable) * 1e6
-print first_ready_us
 meas tran enable_rise when v(en)=$&threshold rise=2
 meas tran ready_rise when v(ready)=$&threshold rise=2
 let ready_us = (ready_rise - enable_rise) * 1e6
-print ready_us
 
 * trim codes of both searches, and the shared node during the second
 let first_trim = 0

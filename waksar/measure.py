@@ -244,6 +244,17 @@ def print_offset_report(codes, levels, first=0):
         print(f"{name} = {value}")
 
 
+def _numbers(record, count, what):
+    """Exactly `count` numbers from a record that a deck echoed, or a RecordError naming `what`."""
+    try:
+        words = record.read_text().split()
+        if len(words) != count:
+            raise ValueError(f"{len(words)} words")
+        return [float(word) for word in words]
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{record}: no {what}: {error}") from None
+
+
 def stored_start(record, kept_ready_us=KEPT_READY_US):
     """READY time and trim code of a start from the stored code, which the check must keep.
 
@@ -251,10 +262,7 @@ def stored_start(record, kept_ready_us=KEPT_READY_US):
     A check that keeps the code raises READY about 4.1 us after EN, and one that throws it away
     runs the search and raises READY about 7.1 us after EN.
     """
-    try:
-        ready_us, trim_code, stored_code = (float(word) for word in record.read_text().split())
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{record}: no READY time, trim and stored code: {error}") from None
+    ready_us, trim_code, stored_code = _numbers(record, 3, "READY time, trim and stored code")
     if ready_us > kept_ready_us or trim_code != stored_code:
         raise RecordError(f"the check threw the stored code {stored_code:.0f} away: READY {ready_us:.3f} us "
                           f"after EN, trim {trim_code:.0f}")
@@ -266,10 +274,7 @@ def rejected_start(record, kept_ready_us=KEPT_READY_US):
 
     The record holds the READY time after EN in us and the trim code that the search then found.
     """
-    try:
-        ready_us, trim_code = (float(word) for word in record.read_text().split())
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{record}: no READY time and trim code: {error}") from None
+    ready_us, trim_code = _numbers(record, 2, "READY time and trim code")
     if ready_us <= kept_ready_us or trim_code == NEVER_WRITTEN:
         raise RecordError(f"the check kept the never-written code: READY {ready_us:.3f} us after EN, "
                           f"trim {trim_code:.0f}")
