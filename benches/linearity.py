@@ -12,8 +12,8 @@ from waksar.measure import code_with_residue, endpoint_inl, stored_start, valid_
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def deck_text(header, netlist):
-    template = ngspice.inline_project((ROOT / "benches" / "linearity.sp").read_text(), ROOT)
+def deck_text(header, netlist, folder):
+    template = ngspice.inline_project((ROOT / "benches" / "linearity.sp").read_text(), ROOT, folder)
     title, body = template.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
@@ -21,7 +21,7 @@ def deck_text(header, netlist):
 def transistor_points(workdir):
     header, netlist = ngspice.signoff_includes()
     deck = workdir / "linearity.sp"
-    deck.write_text(deck_text(header, netlist))
+    deck.write_text(deck_text(header, netlist, workdir.resolve()))
     ngspice.run(deck)
 
     ready = stored_start(workdir / "ready.txt")

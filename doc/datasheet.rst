@@ -587,7 +587,8 @@ Switch ratings
 
 Every 1.8 V device must stay within 1.98 V across any pair of its terminals. The ``overstress``
 bench checks that for the sampling, share and calibration switches with their drivers and
-boosters. It reads their devices from the netlist that the run simulates, 82 MOS devices in all,
+boosters, on their schematics with plain capacitors for the plates and the DAC node. It reads
+their devices from the netlist that the run simulates, 82 MOS devices in all,
 and takes the largest voltage across every terminal pair through a track window, the sampling
 edge and the share and calibration switches closing and opening. Its four cases start the plates
 at 0.75 V (the DAC node's level at the end of a conversion) and at 0 V (the first sample after

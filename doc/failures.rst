@@ -303,3 +303,12 @@ Kicks past a 1.98 V rail
    1.98 V, -40 C, and 2.008 V with a 10 ps step and a tighter tolerance. An inverter whose input
    rises while its output sits at a 1.98 V rail couples its output past the rail before the
    pull-down takes over, so a limit equal to the highest supply leaves no room for any kick.
+
+The linearity bench lost its sequencer in a clone with capitals in its path
+   A fresh clone under a temporary folder with capitals in its name (``/tmp/tmp.6Qx9wKpThd``)
+   failed the linearity bench at every corner: ngspice lowers the case of a model's parameter
+   strings, so the d_cosim image that the bench's own deck named by its absolute path was not
+   found, and the sequencer had no ports. The decks that signoff runs were not touched, because
+   signoff copies the image into each run folder under a lower-case name. The bench now writes
+   the project root relative to its run folder, which leaves only the project's own lower-case
+   names in the path.

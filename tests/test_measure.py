@@ -200,6 +200,16 @@ def test_project_includes_are_inlined_with_the_root():
     assert "$ROOT" not in text
 
 
+def test_inline_project_writes_root_relative_to_the_run_folder():
+    from waksar.ngspice import inline_project
+
+    root = CASES / "ngspice"
+    text = inline_project((root / "deck.sp").read_text(), root, root / "Run" / "Folder")
+    assert 'sim_args=["../../build/x.vvp"]' in text
+    assert ".include /elsewhere/models.spice" in text
+    assert "$ROOT" not in text
+
+
 def test_valid_codes_count_must_match():
     record = RECORDS / "one_code.txt"
     _, codes = measure.valid_codes(record, 1, 0.9)

@@ -33,16 +33,22 @@ def mismatch_header(header, folder, seed):
     return copy
 
 
-def inline_project(text: str, root: Path) -> str:
-    """Inline every `.include $ROOT/...` of a deck, with $ROOT set, as signoff does for decks."""
+def inline_project(text: str, root: Path, folder: Path | None = None) -> str:
+    """Inline every `.include $ROOT/...` of a deck, with $ROOT set, as signoff does for decks.
+
+    ngspice lowers the case of a model's parameter strings, so a d_cosim image under a folder
+    with capitals in its name is not found. With the folder that the deck runs in, $ROOT is
+    written relative to it, which leaves only the project's own lower-case names in the path.
+    """
+    where = os.path.relpath(root, folder) if folder is not None else str(root)
     lines = []
     for line in text.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
             included = Path(root) / words[1][len("$ROOT/"):]
-            lines.append(inline_project(included.read_text(), root))
+            lines.append(inline_project(included.read_text(), root, folder))
         else:
-            lines.append(line.replace("$ROOT", str(root)))
+            lines.append(line.replace("$ROOT", where))
     return "\n".join(lines)
 
 

@@ -80,7 +80,8 @@ The table follows the characteristics of `doc/datasheet.rst`, where each figure 
 Typical is tt and the minimum and maximum are over the three corners: tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Every
 converter figure is simulated on the extracted capacitor array, with the other blocks as
-schematics with estimated wire loads. The last column names the run:
+schematics with estimated wire loads. The switch terminal voltages are the exception: their
+bench holds the switch and driver schematics with plain capacitor loads and no array. The last column names the run:
 
 - CI: the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that `.ci/run`
   made in a fresh clone of commit 4ee7330, with the bench after the comma. A fresh-clone run of
@@ -118,7 +119,7 @@ for their ratings and before the stored-trim start, and have not been made again
 | Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0014 LSB | CI, settling |
 | Hold droop | ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | CI, hold_droop |
 | Offset after an EN drop at full scale | ff, 125 C, 1.62 V, stored code 63 rejected (project row) | 1 LSB | | | 0.75 LSB | CI, reenable |
-| Switch terminal voltages | any pair, ff, 1.98 V, -40 and 125 C (project row, not met) | 1.98 V | 3.33 | | 3.36 V | CI, overstress |
+| Switch terminal voltages | any pair, ff, 1.98 V, -40 and 125 C, switch schematics with capacitor loads (project row, not met) | 1.98 V | 3.33 | | 3.36 V | CI, overstress |
 | Bias start-up | supplies rising from zero (project row) | 1000 ns | 10.4 | 11.3 | 12.6 ns | CI, bias |
 | Sequencer bench | failures and unknown outputs | 0 | | 0 and 0 | | CI, logic |
 | Routed sequencer | setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 6.71 ns, 0.131 ns, 0 | | CI, flow |
