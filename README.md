@@ -187,15 +187,17 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The fresh-clone run of `.ci/run` on commit 4ee7330 took 33 minutes (15:28 to 16:01 UTC) on
-8 cores with `signoff run -j 8` and nothing else on the machine, and used 172 CPU minutes
-(10 253 s user and 64 s system time of `.ci/run` and everything it started). Building and the
-tests took 1 minute, the rows of `signoff/waksar.toml` 26 minutes, its three planted faults
-6 minutes and `signoff/cap_array.toml` half a minute. On a machine with 2 cores the same CPU
-time implies about 86 minutes. The run on fe59b0c took 36 minutes and 200 CPU minutes. The
-specification aims at 30 minutes on 8 cores, which this does not reach: the nine full-search
-calibration runs alone take an hour of CPU, and signoff starts the runs of the locked rows
-before those of the project's own rows.
+The last fresh-clone run of `.ci/run` was made on commit a3482c9, cloned into a temporary folder
+with `shared/` copied beside it as CI lays it out. It took 49 minutes on 8 cores with nothing
+else on the machine and used 245 CPU minutes (14 631 s user and 93 s system time of `.ci/run`
+and everything it started): 39 minutes for the rows of `signoff/waksar.toml` and 8.4
+minutes for its planted faults, with the same figures as below. The run on commit 4ee7330, in a
+folder of its own, took 33 minutes (15:28 to 16:01 UTC) and used 172 CPU minutes (10 253 s user
+and 64 s system time). Building and the tests took 1 minute, the rows 26 minutes, the three
+planted faults 6 minutes and `signoff/cap_array.toml` half a minute. On a machine with 2 cores
+those CPU times imply about 86 and 123 minutes, the second past the 120-minute landing limit. The specification aims at 30 minutes on 8 cores,
+which neither run reaches: the nine full-search calibration runs alone take an hour of CPU,
+and signoff starts the runs of the locked rows before those of the project's own rows.
 
 Runs start in the order of the rows that need them, the locked rows first. In the run on 4ee7330
 the convert, linearity and calibration runs of the locked rows started first, and the re-enable
