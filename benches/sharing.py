@@ -26,8 +26,8 @@ vnode node 0 {node_level}
 vplate plate 0 dc {level} ac 1
 vother other 0 {level}
 Xsample input plate 0 vdd vdd 0 bootstrap_switch
-Xshare plate other other other node 0 vdd vdd 0 share_switch
-Xcal plate other other other other other other other common 0 vdd vdd 0 cal_switch
+Xshare plate other other other node 0 0 share_switch
+Xcal plate other other other other other other other common 0 0 cal_switch
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
