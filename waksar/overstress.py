@@ -11,11 +11,12 @@ KIT_PREFIX = "sky130_fd_pr__"
 GROUND = ("0", "gnd")
 TERMINALS = "dgsb"
 
-# Both sets count against the 1.98 V rating. They are reported apart because the bulk pairs of
-# a boosted device in the substrate (its gate at input plus the boost) need an isolated well,
-# while the channel pairs follow the switch's own edges.
-CHANNEL_PAIRS = ("dg", "ds", "gs")
-BULK_PAIRS = ("db", "sb", "gb")
+# Kinds of figure, after the section Device ratings of the plan. "stress" is every oxide and
+# channel pair: gate to source, gate to drain and drain to source at every instant, and gate to
+# bulk while the gate does not invert the channel. Gate to bulk under inversion faces the depletion
+# layer, not the oxide, and is reported apart. Junctions are source and drain to bulk, reverse and
+# forward.
+KINDS = ("stress", "inverted_bulk", "junction_reverse", "junction_forward")
 
 
 class OverstressError(ValueError):
@@ -182,19 +183,65 @@ def read_waves(path, nodes):
     return table[:, 0], {name: table[:, index] for index, name in enumerate(header) if index}
 
 
-def worst_pairs(devices, time, waves, pairs, case=""):
-    """Largest |v(a) - v(b)| over time of every device and pair in `pairs`."""
+def polarity(device):
+    """+1 for an NMOS, -1 for a PMOS, from the kit's model name."""
+    if "__nfet" in device.model:
+        return 1
+    if "__pfet" in device.model:
+        return -1
+    raise OverstressError(f"{device.name}: {device.model} is neither an nfet nor a pfet")
+
+
+def device_figures(device, waves, zero):
+    """{kind: (wave, pair name wave)} of one device; each wave is that kind's figure over time."""
+    volts = {terminal: waves[node] if node != "0" else zero for terminal, node in device.nodes.items()}
+    d, g, s, b = (volts[terminal] for terminal in TERMINALS)
+    sign = polarity(device)
+
+    # An NMOS channel is inverted while its gate is above the lower of source and drain; a PMOS
+    # channel while its gate is below the higher.
+    if sign > 0:
+        inverted = g > np.minimum(d, s)
+    else:
+        inverted = g < np.maximum(d, s)
+    gate_bulk = np.abs(g - b)
+    stress = {"gs": np.abs(g - s), "gd": np.abs(g - d), "ds": np.abs(d - s),
+              "gb": np.where(inverted, 0.0, gate_bulk)}
+    reverse = {"db": sign * (d - b), "sb": sign * (s - b)}
+    forward = {"db": -reverse["db"], "sb": -reverse["sb"]}
+    return {"stress": stress, "inverted_bulk": {"gb": np.where(inverted, gate_bulk, 0.0)},
+            "junction_reverse": reverse, "junction_forward": forward}
+
+
+def worst_of(devices, time, waves, case=""):
+    """{kind: Worst} over every device, pair and instant of one record."""
     zero = np.zeros_like(time)
-    worst = Worst(-1.0, "", "", 0.0, case)
+    worst = {kind: Worst(float("-inf"), "", "", 0.0, case) for kind in KINDS}
     for device in devices:
-        for pair in pairs:
-            first = waves[device.nodes[pair[0]]] if device.nodes[pair[0]] != "0" else zero
-            second = waves[device.nodes[pair[1]]] if device.nodes[pair[1]] != "0" else zero
-            difference = np.abs(first - second)
-            index = int(np.argmax(difference))
-            if difference[index] > worst.volts:
-                worst = Worst(float(difference[index]), device.name, pair, float(time[index]), case)
+        for kind, pairs in device_figures(device, waves, zero).items():
+            for pair, wave in pairs.items():
+                index = int(np.argmax(wave))
+                if wave[index] > worst[kind].volts:
+                    worst[kind] = Worst(float(wave[index]), device.name, pair, float(time[index]), case)
     return worst
+
+
+def prove(proof, waves, where=""):
+    """Fail a record that does not show what its case was set up to do.
+
+    Each entry of `proof` is (node, lowest, highest): the node must reach below lowest and above
+    highest, or start within 10 mV of lowest when highest is None.
+    """
+    for node, lowest, highest in proof:
+        wave = waves.get(node)
+        if wave is None:
+            raise OverstressError(f"{where}: no record of {node}")
+        if highest is None:
+            if abs(wave[0] - lowest) > 0.01:
+                raise OverstressError(f"{where}: {node} starts at {wave[0]:.3f} V, not {lowest:g} V")
+        elif wave.min() > lowest or wave.max() < highest:
+            raise OverstressError(f"{where}: {node} spans {wave.min():.3f} to {wave.max():.3f} V,"
+                                  f" not {lowest:g} to {highest:g} V")
 
 
 def worse(first, second):
