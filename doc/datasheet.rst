@@ -12,8 +12,7 @@ extracted array, with the other blocks as schematics with estimated wire loads. 
 run make the figures, and each line names its own:
 
 * CI: the whole ``signoff run`` of ``signoff/waksar.toml`` and ``signoff/cap_array.toml`` that
-  ``.ci/run`` made in a fresh clone of commit 4ee7330 (2026-12-21, 15:28 to 16:01 UTC). A
-  fresh-clone run of commit fe59b0c, whose circuits are the same, gave every figure the same.
+  ``.ci/run`` made in a fresh clone of commit ed0f2ce (2026-12-21, 21:53 to 22:19 UTC).
   Transistor benches are named by their bench (convert, linearity and so on), model figures by
   the ``model`` bench.
 * records: ``make records`` on commit 867f97d (2026-12-21, 04:10 UTC), the behavioural model at
@@ -23,8 +22,9 @@ run make the figures, and each line names its own:
   coherent sine, outside CI.
 
 The records and the spectrum were made before the sampling switch got its weak pass device and
-smaller boost capacitor, the switch driver its complement load and the sequencer its stored-trim
-start, and have not been made again since.
+smaller boost capacitor, the switch driver its complement load, the sequencer its stored-trim
+start and every analog block its mends for the device ratings, and have not been made again
+since.
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff,
 1.98 V, 125 C, low R and C). In the table below, typical is tt and the minimum and maximum are
@@ -124,15 +124,15 @@ Characteristics
      - CI, reenable
    * - End-point linearity error
      - nine DC inputs over 90% of full scale, transistors
-     - 0.191
-     - 0.191
-     - 0.497
+     - 0.214
+     - 0.214
+     - 0.464
      - LSB
      - CI, linearity
    * - Gain error
      - end points of the linearity bench
-     - -0.62
-     - +0.46
+     - -0.61
+     - +0.48
      - +1.81
      - %
      - CI, linearity
@@ -159,9 +159,9 @@ Characteristics
      - records
    * - Offset before calibration
      - comparator at the DAC node, 20 samples per corner, lowest and highest
-     - -2.21
+     - -2.68
      -
-     - +1.83
+     - +2.29
      - LSB
      - CI, trim
    * - Offset before calibration
@@ -196,13 +196,13 @@ Characteristics
      - .noise estimate, comparator and sampling network
      - 0.245
      - 0.301
-     - 0.382
+     - 0.380
      - mV rms
      - CI, noise
    * - SNDR
      - 20 kHz at -1 dBFS, worst of 10 draws, model
-     - 58.9
-     - 59.2
+     - 58.8
+     - 59.3
      - 59.7
      - dB
      - CI, model
@@ -223,15 +223,15 @@ Characteristics
    * - Rejection of a 1 MHz tone
      - against DC of equal amplitude, worst phase and bank, 5 samples, transistors
      - 58.5
-     - 59.9
+     - 60.1
      - 60.8
      - dB
      - CI, notch
    * - Power
      - converting, transistors and sequencer estimate
-     - 0.368
-     - 0.457
-     - 0.624
+     - 0.374
+     - 0.466
+     - 0.629
      - mW
      - CI, convert
    * - Bias start-up
@@ -337,19 +337,19 @@ inputs as the code plus the final DAC-node residue. The inputs span 2.16 V, 921.
      - fast_hot
      - Run
    * - Gain error
-     - +0.46%
-     - -0.62%
+     - +0.48%
+     - -0.61%
      - +1.81%
      - CI, linearity
    * - End-point linearity error, nine inputs
-     - 0.191 LSB
-     - 0.497 LSB
-     - 0.231 LSB
+     - 0.214 LSB
+     - 0.464 LSB
+     - 0.260 LSB
      - CI, linearity
    * - Model against transistors, difference of linearity error
-     - 0.103 LSB
-     - 0.416 LSB
-     - 0.101 LSB
+     - 0.126 LSB
+     - 0.384 LSB
+     - 0.130 LSB
      - CI, linearity
    * - Worst code error, five DC levels with a 0.2 V, 1 MHz interferer
      - 2 LSB
@@ -382,19 +382,25 @@ separate units in one deck with the kit's own mismatch statistics. Most of the D
 there without mismatch. It repeats every 16 codes and peaks at codes 256 and 768, because the
 wiring of the extracted array makes the upper bits slightly heavier than the sum of the lower
 ones. Note that the model reads 0.24 LSB of INL at slow_cold where the nine transistor points
-read 0.50 LSB, so the records are not a bound on the transistors. The slow_cold figure rose from
-0.38 LSB when the sampling switch's boost was lowered to about 0.8 VDD to keep its turn-off
-device within its rating, because the switch then tracks a 1.5 V input with less overdrive.
+read 0.46 LSB, so the records are not a bound on the transistors. The slow_cold figure rose from
+0.38 to 0.50 LSB when the sampling switch's boost was lowered to about 0.8 VDD to keep its
+turn-off device within its rating, because the switch then tracks a 1.5 V input with less
+overdrive. The mends for the device ratings brought it back to 0.46 LSB. Each alone, at
+slow_cold from the landed 0.497 LSB: the sampling switch and its driver 0.461 LSB (at fast_hot
+0.268 LSB against 0.231), the booster 0.493 LSB, the comparator and trim bank 0.493 LSB
+(``signoff sim`` of the linearity bench on each change alone).
 
 .. image:: records/linearity.png
 
 Offset and calibration
 ----------------------
 
-Before calibration the comparator's offset at the DAC node lies between -2.59 and +2.14 mV
-(-2.21 to +1.83 LSB) in the 20 mismatch samples of the trim bench at each corner, with a sigma
-of 1.05 LSB at tt. The trim step is 0.32 mV at tt (0.28 at slow_cold, 0.36 at fast_hot), and at
-least 22 steps remain at the nearer end of the range once the offset is nulled (CI, trim).
+Before calibration the comparator's offset at the DAC node lies between -3.14 and +2.68 mV
+(-2.68 to +2.29 LSB) in the 20 mismatch samples of the trim bench at each corner, with a sigma
+of 1.21 LSB at tt. The trim step is 0.31 mV at tt (0.27 at slow_cold, 0.36 at fast_hot), and at
+least 20 steps remain at the nearer end of the range once the offset is nulled (CI, trim). The
+spread is wider than the 1.05 LSB sigma of the previous release because the comparator gained
+devices for its ratings, which redraws every device's mismatch at the same seeds.
 
 After calibration the 511/512 transition of each bank lies within 0.75 LSB of zero in every
 sample of the calibration bench (three mismatch samples at each corner). That bench brackets the
@@ -435,8 +441,8 @@ throughout. The preamplifier is taken as settled within the two cycles after eac
 The model runs the trim bench's own deck with the kit's mismatch at each seed, so seed n gives the
 offset of sample n of the CI trim row. That was compared for the first eight samples at tt, which
 agree to the last printed digit. The ``model`` bench in CI prints the same statistics over 10
-seeds and 200 searches each: a sigma of 0.128, 0.108 and 0.148 LSB and a worst of 0.472, 0.336 and
-0.568 LSB at tt, slow_cold and fast_hot.
+seeds and 200 searches each: a sigma of 0.128, 0.110 and 0.145 LSB and a worst of 0.445, 0.393 and
+0.532 LSB at tt, slow_cold and fast_hot.
 
 .. image:: records/calibration.png
 
@@ -454,17 +460,17 @@ Noise and dynamic range
    * - Input-referred noise, .noise estimate
      - 0.301 mV
      - 0.245 mV
-     - 0.382 mV
+     - 0.380 mV
      - CI, noise
    * - Comparator noise at the DAC node
      - 0.097 mV
-     - 0.070 mV
-     - 0.137 mV
+     - 0.071 mV
+     - 0.136 mV
      - CI, noise
    * - SNDR, 20 kHz at -1 dBFS, worst of 10 mismatch draws
-     - 59.2 dB
+     - 59.3 dB
      - 59.7 dB
-     - 58.9 dB
+     - 58.8 dB
      - CI, model
    * - SNDR, 20 kHz at -1 dBFS, worst of 20 draws
      - 59.2 dB
@@ -544,14 +550,14 @@ Boxcar response
      - fast_hot
      - Run
    * - Rejection of a 1 MHz tone, worst phase and sample, bank A
-     - 59.9 dB
-     - 60.8 dB
-     - 58.7 dB
+     - 60.2 dB
+     - 61.3 dB
+     - 58.5 dB
      - CI, notch
    * - Rejection of a 1 MHz tone, worst phase and sample, bank B
      - 60.1 dB
-     - 61.4 dB
-     - 58.5 dB
+     - 60.8 dB
+     - 58.7 dB
      - CI, notch
    * - Depth at 1 and 3 MHz, worst phase, worst of 20 draws (nominal array)
      - 61.6 (62.1) dB
@@ -577,30 +583,98 @@ Hold and settling
 
 While a bank is shared onto the DAC, the other bank's plates follow the input. The share and
 calibration switches are NMOS devices held with their gates at VSS, so they stay off for plates
-anywhere from 0.2 to 1.6 V. The held node moves by 0.060 LSB over 22 cycles at ff, 125 C and
+anywhere from 0.2 to 1.6 V. The held node moves by 0.054 LSB over 22 cycles at ff, 125 C and
 1.62 V with the other bank's plates at 0.2 and 1.6 V (CI, ``hold_droop``, budget 0.25 LSB). One
-cycle after an MSB step the node is within 0.0014 LSB of the value that its charge balance
+cycle after an MSB step the node is within 0.0013 LSB of the value that its charge balance
 predicts at slow_cold (CI, ``settling``, budget 0.25 LSB).
 
-Switch ratings
+Device ratings
 --------------
 
-Every 1.8 V device must stay within 1.98 V across any pair of its terminals. The ``overstress``
-bench checks that for the sampling, share and calibration switches with their drivers and
-boosters, on their schematics with plain capacitors for the plates and the DAC node. It reads
-their devices from the netlist that the run simulates, 82 MOS devices in all,
-and takes the largest voltage across every terminal pair through a track window, the sampling
-edge and the share and calibration switches closing and opening. Its four cases start the plates
-at 0.75 V (the DAC node's level at the end of a conversion) and at 0 V (the first sample after
-power-up), with inputs of 1.6 and 1.75 V, at ff and 1.98 V, at -40 and 125 C.
+Every MOS device of waksar is a 1.8 V device, and the supply reaches 1.98 V, so 1.98 V is the
+rating at every instant. Three mechanisms wear a device out, and each has its own terminal
+pairs:
 
-The row is not met and stands in ``signoff/pending``. The sampling switch's main device now
-sees at most 1.76 V when it closes, because a weak pass device lets the boosted gate rise in
-about 2 ns, which the plate can follow. Three parts remain over the rating. The turn-off device
-Xoff reaches 2.07 V from drain to source when the switch opens, and the share and calibration
-boosters reach 2.02 to 2.07 V on their pass device, timing inverters and hold device. The boosted
-NMOS devices sit in the substrate, so their gate stands up to 3.36 V above their bulk, which
-only isolated p-wells can avoid.
+- Gate oxide. Gate to source and gate to drain within 1.98 V always. Gate to bulk counts only
+  while the gate does not invert the channel, that is while an NMOS gate is not above the lower
+  of source and drain (a PMOS gate not below the higher). Under inversion the channel lies
+  between the oxide and the bulk, and the excess drops across the depletion layer. A
+  bootstrapped NMOS in the substrate, whose gate stands at the input plus the boost while it
+  conducts, is therefore within its rating.
+- Channel. Drain to source within 1.98 V always.
+- Junctions. Source and drain to bulk within 5.5 V reverse and 0.3 V forward. The 1.8 V NMOS
+  model puts the junction's breakdown at 11.7 V (``bvs`` of the kit's model cards), and the kit
+  rates the diodes of the same junctions (sky130_fd_pr__diode_pw2nd_05v5 and pd2nw_05v5) at
+  5.5 V. The kit fits the FET model only up to 1.95 V of reverse body bias, so what the
+  simulation shows of the turn-off devices of the boosted switches, whose drains sit about
+  3.3 V above the substrate while the switch is on, is extrapolated.
+
+The ``overstress`` bench reads every MOS device of every analog block from the netlist that
+the run simulates and runs each block in a fixture of its own, loaded as the converter loads
+it. The sampling fixture holds one sampling line with its driver, both switches of a capacitor,
+inputs from 200 ohm with the other switches on the input node, and plates with the bank
+capacitor and the off share and calibration devices. It starts the plates at 0.75 V and at 0 V
+with inputs of 1.5, 1.6 and 1.75 V. The share fixture holds both sides' share switches with
+their boosters and driver onto reset DAC nodes, and one bank's calibration switches onto vcm
+through 10 kohm, with plates alternating between the input and its mirror, held, from 0.75 V
+and from 0 V. The comparator fixture runs decisions both ways through an ideal search of 0.34
+of full scale and of full scale, at the search's strobe rate and at the conversion's, with the
+trim code and its drivers changing every frame. The DAC fixture steps the largest, a middle and
+the smallest bit with their drivers and resets the node, from shared levels of 0.625, 1.05 and
+1.475 V. The bias fixture raises the supplies from zero in 1 and in 100 ns. Every fixture runs
+with the supply at 1.98 V at ff and at ss, at -40 and at 125 C, and each case must show that it
+ran (plates starting where it puts them, DEC taking both levels, the bias node rising).
+
+The table gives each fixture's worst over its cases and the four runs, from the CI run of commit
+ed0f2ce (``overstress``), with the device and pair of the oxide-or-channel figure. All figures
+are in volts, on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 38 16 16 16
+
+   * - Fixture
+     - Oxide or channel (limit 1.98)
+     - Gate to bulk under inversion
+     - Junction reverse (limit 5.5)
+     - Junction forward (limit 0.3)
+   * - sampling
+     - 2.065, lift device, drain to source, ss, -40 C, 1.75 V input
+     - 3.398
+     - 3.398
+     - 0.279
+   * - share
+     - 2.071, calibration booster's hold-enable device, gate to source, ff, -40 C, empty plates
+     - 3.262
+     - 3.262
+     - 0.233
+   * - comparator
+     - 2.070, release line's pull-down, drain to source, ss, -40 C, conversion rate
+     - 2.070
+     - 2.070
+     - 0.090
+   * - dac
+     - 2.026, reset driver's true output, drain to source, ss, -40 C
+     - 2.026
+     - 2.026
+     - 0.046
+   * - bias
+     - 0.817
+     - 0.817
+     - 0.817
+     - 0.000
+
+The junctions are within their ratings in every block. The oxide and channel row is not met and
+stands in ``signoff/pending``. Its worst, 2.071 V at ff and -40 C, is the gate to source of the
+calibration booster's hold-enable device when the calibration switches close onto empty plates,
+as at the first calibration after power-up, and pull vcm down with them. The other peaks are
+kicks of 10 to 90 mV past a rail on rail-to-rail nodes, where an inverter's own gate overlap
+and channel charge carry its input edge onto its output: the comparator's release and clock
+lines (2.070 V at ss, -40 C), the sampling switch's lift device when the low side's input is
+0.05 V (2.065 V at ss, -40 C) and the drivers' true outputs (up to 2.03 V). On the circuits of
+commit 62a64ca, before these mends, the same fixtures read 2.24 V (the sampling switch's
+turn-off device at ss, -40 C), 2.33 V across the SR latch's stack, and 0.38 V forward on the
+calibration booster's charge device with empty plates.
 
 Crossings of the operating range
 --------------------------------
@@ -680,14 +754,18 @@ before it finished, to leave the machine to the CI run, so the offset after cali
 measured there. The re-enable bench holds it at ff, 125 C and 1.62 V in CI.
 
 These crossings were run before the sampling switch got its weak pass device and smaller boost
-capacitor and the switch driver its complement load, and have not been run again since.
+capacitor, the switch driver its complement load and every analog block its mends for the device
+ratings, and have not been run again since. The device ratings at ss, -40 C and 1.98 V, the
+crossing where they are worst, are part of CI (section Device ratings).
 
 Power and area
 --------------
 
-At tt the converter draws 0.457 mW while converting (CI, convert): 0.241 mW from VDD and VREF in
+At tt the converter draws 0.466 mW while converting (CI, convert): 0.250 mW from VDD and VREF in
 the transistors and 0.216 mW estimated for the synthesised sequencer from the run's own
-activity. The figures are 0.368 mW at slow_cold and 0.624 mW at fast_hot. The sequencer's share
+activity. The figures are 0.374 mW at slow_cold and 0.629 mW at fast_hot. The transistors' share
+rose by 9 uW with the switch drivers' heavier complement loads and the comparator's slower
+latch edges. The sequencer's share
 grew from 0.167 mW with the stored-trim start, whose synchroniser, stored copy and flags add 22
 flip-flops on the free-running clock.
 

@@ -7,7 +7,9 @@ the plan added two cases (R2-1 and R2-2), and a review of the first working conv
 more (R3-1 to R3-6), with the share-switch leakage measured on the landed netlists. A review of
 the drawn array and the boosted switches added R4-1 to R4-4, with two short simulations of the
 switches, and a review of the stored-trim start and the power plan, by hand calculation, added
-R5-1 to R5-5. The last column names the row or test of this project that covers the case, or
+R5-1 to R5-5. A review of the stored-trim start as built and of the device ratings, with short
+simulations of the comparator and a split of the switch fixture's waveforms by terminal pair,
+added R6-1 to R6-6, of which R6-1 to R6-4 are covered here. The last column names the row or test of this project that covers the case, or
 says that the part is not built or the row is not met.
 
 .. list-table::
@@ -225,3 +227,44 @@ says that the part is not built or the row is not met.
      - stuck sequencer
      - Each gated group is enabled whenever its next value differs from its present one.
      - not built yet (clock gating)
+   * - R6-1
+     - The ``overstress`` row counted gate to bulk of the boosted NMOS devices while their
+       channel conducts (3.36 V at ff, 1.98 V, -40 C, 1.75 V input), which no oxide sees, and
+       held junctions to the oxide's rating. It read no comparator, DAC driver, reset switch or
+       bias device.
+     - the row could not close, and most devices were never read
+     - Oxide pairs (gate to source and drain always, gate to bulk only without a channel) and
+       the channel within 1.98 V, junctions within 5.5 V reverse and 0.3 V forward, every MOS
+       device of every analog block read from the netlist, each block in its own fixture.
+     - ``overstress``, ``junction_reverse`` and ``junction_forward`` rows at ff and ss, 1.98 V,
+       -40 and 125 C; the reader's tests on known waveforms (``tests/test_overstress.py``).
+       ``overstress`` is not met and stands in ``signoff/pending``
+   * - R6-2
+     - The switches reached 2.04 to 2.07 V with the corrected pairs: the share and calibration
+       boosters' delay and level devices at turn-on, the sampling switch's charge and pass
+       devices at opening, its turn-off device (2.24 V at ss, 1.98 V, -40 C) and its
+       bottom-plate device at 125 C.
+     - breaks the 1.98 V rating on every sample
+     - One booster cell with a short pull-up into a larger load on its delayed node, slower
+       release edges and a bottom-plate load; a low-Vt turn-off device with a smaller boost
+       capacitor; a wider charge device that brings the boost node down with the gate; a driver
+       complement slowed by its load.
+     - ``overstress`` row, fixtures ``sampling`` and ``share``; not met (2.071 V, the
+       calibration booster with empty plates, and kicks past the rails)
+   * - R6-3
+     - The comparator was outside the rating and no bench read it: the SR latch's stacked device
+       held 2.19 V while its stack node floated at -0.205 V, and the StrongARM reset kicked a
+       latch node to 2.135 V.
+     - breaks the 1.98 V rating on every decision
+     - Stack nodes held from VDD while the lower device is off; an equaliser and a later, slower
+       reset for the StrongARM latch; slower latch output edges; trim switches to VDD.
+     - ``overstress`` row, fixture ``comparator`` (both strobe rates, decisions both ways, inputs
+       up to full scale); not met (kicks of up to 90 mV past a rail on the release and clock
+       lines)
+   * - R6-4
+     - The drains of the three turn-off devices sit 3.24 to 3.36 V above the substrate, past the
+       1.95 V of reverse body bias to which the kit fits the 1.8 V FET's model.
+     - unrated if the FET's own limit is taken
+     - Held to the kit's 5.5 V diode rating of the same junction. The datasheet says that the
+       model is extrapolated there.
+     - ``junction_reverse`` row

@@ -304,6 +304,91 @@ Kicks past a 1.98 V rail
    rises while its output sits at a 1.98 V rail couples its output past the rail before the
    pull-down takes over, so a limit equal to the highest supply leaves no room for any kick.
 
+Third attempt: every analog block against the corrected rule
+   The ``overstress`` bench now reads every MOS device of every analog block, each in a fixture
+   of its own, and counts gate to bulk only while the channel is not inverted. On the landed
+   circuits it read 2.24 V at ss, 1.98 V, -40 C (the sampling switch's turn-off device, drain to
+   source), 2.25 V in the calibration booster with empty plates, 2.33 V across the SR latch's
+   upper stack device and 2.05 to 2.07 V on the switch drivers' complements. The mends below,
+   each at its cause, bring the worst to 2.071 V. What is left are kicks of 10 to 90 mV past a
+   rail on rail-to-rail nodes, and the calibration booster's hold-enable device when empty
+   plates pull vcm down. The row stays in ``signoff/pending`` with that figure.
+
+Sampling switch turn-off device started with 2.2 V across it
+   A standard-Vt turn-off device with its gate at VDD conducts only once the track line is a
+   threshold below VDD, and until then it holds the boosted gate less VDD plus that threshold:
+   2.23 V at ss, -40 C and a 1.75 V input. It is now low-Vt and 4 um wide, and the boost
+   capacitor is 5 x 4.2 um, which leaves 1.94 V there.
+
+Boost node left above VDD at turn-off
+   The 1 um charge device could not take the boost node down as fast as the gate fell, so the
+   charge and pass devices saw up to 2.19 V. It is now 3 um wide and 0.2 um long. At 0.15 um it
+   let the boost node sag 0.18 V over a track at ff and 125 C.
+
+Driver complement kicked past the rails again
+   Whichever complement device turns off puts its channel charge on outb: 28 mV past VDD from
+   the 0.42/1 um pull-up and 39 mV below VSS from the 2 um pull-down, 67 mV below VSS on the
+   unused complements of the DAC drivers. The slow rise now comes from a 140 fF load with a
+   0.42/0.25 um pull-up and a 1 um pull-down, at the same rise time, and kicks of 3 to 6 mV
+   remain. Halving the true output's pull-up as well cut the pass gate's kick at closing, but
+   the share boosters then lost charge at turn-on (0.6 mV of the DAC node between mismatch
+   samples at fast_hot, notch 55.6 dB), so it stays at 4 um.
+
+Wide lift device bent the low side's sample at hot
+   A 6 um lift device kept the low side's pass gate above VSS at turn-off under a 1.75 V input,
+   but it moved that side's sample by 0.6 mV across its inputs at ff and 125 C and raised the
+   fast_hot linearity error from 0.23 to 0.30 LSB. It stays at 2 um, and the lift device keeps
+   2.065 V drain to source at ss, -40 C with a 1.75 V input.
+
+Booster delayed node kicked past VDD
+   The 0.42/2 um pull-up of the share and calibration boosters gave up its channel charge onto a
+   20 fF node as the release line rose, 90 mV past VDD (2.07 V on the delay and late inverters).
+   The delay now comes from a 0.42/0.5 um pull-up into about 60 fF, with a 1 um pull-down. The
+   booster is one cell, used by the share and the calibration switches alike.
+
+Booster pass gate and bottom plate past the rails
+   A fast release edge through a 1 um release device, and the rising gate line through the lift
+   device, lifted the floating pass gate to 2.01 to 2.03 V. The release line now rises in about
+   1 ns, and the release device and the late pull-up are minimum width. The opening pass device
+   drew the gate line's charge from the 18 fF bottom plate faster than the follower replaced it,
+   which took the plate 0.27 V below VSS when empty plates pulled vcm down (2.25 V across the
+   hold-enable device, 0.37 V forward on the charge device). A 200 fF bottom load halves the dip.
+   With 400 fF the stack slid too slowly at turn-off and the pass and charge devices saw 2.13 to
+   2.15 V. A wider follower (3/1 um) raised the slow_cold linearity error from 0.49 to 0.57 LSB
+   and stays 1/1 um.
+
+SR latch stack node floated below ground
+   At a flip of the NAND SR latch the upper stack device was off before the lower one, so the
+   node between them floated. The falling qb kicked it to -0.34 V, and it stayed there under a
+   high q until the next reset: 2.33 V drain to source on the upper device and 0.34 V forward at
+   ff, 1.98 V, -40 C. A PMOS from VDD to each stack node, gated like the lower device, now holds
+   the node whenever the lower device is off.
+
+StrongARM nodes lifted past VDD at reset and at release
+   At reset the low latch node rose in 50 ps and lifted the high one through the cross-coupled
+   gates to 2.13 V while only its 1 um reset device held it. At release the reset devices' gate
+   overlap and channel charge lifted all four nodes 0.09 to 0.13 V past VDD before the tail drew
+   any current. An equaliser now feeds the rising node at reset, the tail takes its gate two
+   inverters ahead of the reset devices so that it draws current through them before they let
+   go, and about 60 fF slows their gate. The nodes stay within 0.06 V of VDD. The latch output
+   buffers' 60 ps edges lifted q and qb 70 mV past VDD, and about 100 fF on each slows them to
+   0.7 to 1.2 ns, so DEC follows the strobe by 7.2 ns at ss, -40 C, 1.62 V (5.9 ns before).
+
+Off trim cells forward-biased their switches
+   With a full-scale input one preamplifier output settles 1.28 V below VDD after the decision,
+   and the floating bottom node of every off trim cell follows it a quarter of the way. Grounded
+   through NMOS switches, those nodes rested at 0 V and fell to -0.304 V at ss, -40 C, past the
+   0.3 V forward limit. The switches are now PMOS devices to VDD, so an off bottom node rests at
+   VDD and falls to about 1.66 V. Over the 20 samples of the trim bench at tt the step went from
+   0.315-0.319 to 0.307-0.313 mV and the range from 9.91 to 9.69-9.86 mV. The lightly
+   loaded complements of the trim inverters were lifted 0.13 V past VDD by the trim drivers, and
+   about 35 fF on each keeps them within the rails.
+
+Overstress record refused past 1.9 us
+   After each breakpoint ngspice takes steps near 1e-17 s, and beyond about 1.9 us wrdata's ten
+   digits printed equal times, which the reader refuses. The bench writes its records with 15
+   digits, and the comparator fixture runs 1.5 us.
+
 The linearity bench lost its sequencer in a clone with capitals in its path
    A fresh clone under a temporary folder with capitals in its name (``/tmp/tmp.6Qx9wKpThd``)
    failed the linearity bench at every corner: ngspice lowers the case of a model's parameter

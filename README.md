@@ -35,8 +35,9 @@ are schematics with estimated wire loads.
                                  bottom plates: dac_driver (VREF / VSS)
                                  top plates: reset_switch to VREF
 
- share_switch: NMOS, gate boosted about 0.9 VDD above DACP while on, at VSS while off
- cal_switch: the same, boosted above VCM
+ share_switch: NMOS, gate boosted about 0.9 VDD above DACP by a booster while on, at VSS
+               while off
+ cal_switch: the same, with its own booster above VCM
  bias: VREF through poly resistors into an NMOS mirror (comparator tail), VCM = 3/4 VREF
  sequencer: CLK, EN, DEC in; sampling, share, calibration, reset, DAC, strobe and trim out;
             DOUT[9:0], DVALID, READY and TRIM[5:0] out
@@ -80,46 +81,48 @@ The table follows the characteristics of `doc/datasheet.rst`, where each figure 
 Typical is tt and the minimum and maximum are over the three corners: tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). Every
 converter figure is simulated on the extracted capacitor array, with the other blocks as
-schematics with estimated wire loads. The switch terminal voltages are the exception: their
-bench holds the switch and driver schematics with plain capacitor loads and no array. The last column names the run:
+schematics with estimated wire loads. The device ratings are the exception: their bench runs
+each analog block's schematic in a fixture of its own with plain capacitor loads and no array.
+The last column names the run:
 
 - CI: the whole `signoff run` of `signoff/waksar.toml` and `signoff/cap_array.toml` that `.ci/run`
-  made in a fresh clone of commit 4ee7330, with the bench after the comma. A fresh-clone run of
-  commit fe59b0c, whose circuits are the same, gave every figure the same. The converter's
+  made in a fresh clone of commit ed0f2ce, with the bench after the comma. The converter's
   verdict was SIGNOFF OPEN, because the `overstress` row is not met and stands in
   `signoff/pending`. Every other row was met. The array's verdict was SIGNOFF PASS.
 - records: `make records` on commit 867f97d, the behavioural model with 20 mismatch draws.
 - spectrum: `make spectrum` on commits 0656a06 and e8ca2de, the whole converter at transistor
   level at tt and fast_hot, one mismatch seed.
 
-The records and the spectrum were made before the sampling switch and its driver were changed
-for their ratings and before the stored-trim start, and have not been made again since.
+The records and the spectrum were made before the analog blocks were changed for their device
+ratings and before the stored-trim start, and have not been made again since.
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Run |
 |---|---|---|---|---|---|---|
-| End-point linearity error | nine DC inputs over 90% of full scale | 2 LSB | 0.191 | 0.191 | 0.497 LSB | CI, linearity |
-| Model against transistors | difference of that linearity error | 1 LSB | 0.101 | 0.103 | 0.416 LSB | CI, linearity |
-| Gain error | end points of the linearity bench | | -0.62 | +0.46 | +1.81 % | CI, linearity |
+| End-point linearity error | nine DC inputs over 90% of full scale | 2 LSB | 0.214 | 0.214 | 0.464 LSB | CI, linearity |
+| Model against transistors | difference of that linearity error | 1 LSB | 0.126 | 0.126 | 0.384 LSB | CI, linearity |
+| Gain error | end points of the linearity bench | | -0.61 | +0.48 | +1.81 % | CI, linearity |
 | Code error | five DC levels with a 0.2 V, 1 MHz interferer | 16 LSB | 2 | 2 | 8 LSB | CI, convert |
 | DNL, INL | every code, worst of 20 draws, model | | 0.231, 0.235 | 0.262, 0.276 | 0.300, 0.327 LSB | records |
-| Offset before calibration | 20 samples per corner, lowest and highest | | -2.21 | | +1.83 LSB | CI, trim |
+| Offset before calibration | 20 samples per corner, lowest and highest | | -2.68 | | +2.29 LSB | CI, trim |
 | Offset after calibration | bound per bank, 3 samples per corner, noiseless | 1 LSB | | | 0.75 LSB | CI, calibration |
 | Offset after calibration | sigma and worst of 20 x 500 noisy searches, model | | 0.108, 0.414 | 0.129, 0.472 | 0.145, 0.568 LSB | records |
 | Calibration time | EN rise to READY, full search | 10 us | 6.06 | 6.06 | 6.06 us | CI, calibration |
 | Calibration time | EN rise to READY, stored code kept | | 4.06 | 4.06 | 4.06 us | CI, convert and linearity |
 | Calibration time | stored code 63 rejected, then searched, ff, 125 C, 1.62 V (project row) | 10 us | | | 7.08 us | CI, reenable |
-| Trim steps to spare | 20 samples | 1 | 22 | 24 | 25 | CI, trim |
-| Input-referred noise | .noise estimate | 1.1 mV | 0.245 | 0.301 | 0.382 mV | CI, noise |
-| Rejection of a 1 MHz tone | worst phase and bank, 5 samples | 34 dB | 58.5 | 59.9 | 60.8 dB | CI, notch |
-| SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.9 | 59.2 | 59.7 dB | CI, model |
+| Trim steps to spare | 20 samples, fewest at each corner | 1 | 20 | 22 | 23 | CI, trim |
+| Input-referred noise | .noise estimate | 1.1 mV | 0.245 | 0.301 | 0.380 mV | CI, noise |
+| Rejection of a 1 MHz tone | worst phase and bank, 5 samples | 34 dB | 58.5 | 60.1 | 60.8 dB | CI, notch |
+| SNDR | 20 kHz at -1 dBFS, worst of 10 draws, model | 54 dB | 58.8 | 59.3 | 59.7 dB | CI, model |
 | SNDR | 495 kHz at -1 dBFS, worst of 20 draws, model | | 55.6 | 56.0 | 56.3 dB | records |
 | SNDR | 15.625 kHz at -1 dBFS, 64 codes, noiseless transistors | | 60.8 | 61.0 | 61.0 dB | spectrum |
-| Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.368 | 0.457 | 0.624 mW | CI, convert |
-| Sampling instants | largest departure from 250 ns in the convert run (project row) | 10 ps | 0.0 | 1.0 | 2.0 ps | CI, convert |
-| Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0014 LSB | CI, settling |
-| Hold droop | ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.060 LSB | CI, hold_droop |
+| Power | converting, transistors and sequencer estimate | 0.9 mW at tt | 0.374 | 0.466 | 0.629 mW | CI, convert |
+| Sampling instants | largest departure from 250 ns in the convert run (project row) | 10 ps | 2.0 | 2.0 | 2.0 ps | CI, convert |
+| Bit-cycle settling | slow_cold (project row) | 0.25 LSB | | | 0.0013 LSB | CI, settling |
+| Hold droop | ff, 125 C, 1.62 V (project row) | 0.25 LSB | | | 0.054 LSB | CI, hold_droop |
 | Offset after an EN drop at full scale | ff, 125 C, 1.62 V, stored code 63 rejected (project row) | 1 LSB | | | 0.75 LSB | CI, reenable |
-| Switch terminal voltages | any pair, ff, 1.98 V, -40 and 125 C, switch schematics with capacitor loads (project row, not met) | 1.98 V | 3.33 | | 3.36 V | CI, overstress |
+| Oxide and channel | every MOS device of every analog block, ff and ss, 1.98 V, -40 and 125 C, block fixtures (project row, not met) | 1.98 V | 2.046 | | 2.071 V | CI, overstress |
+| Junction reverse | the same runs (project row) | 5.5 V | 3.228 | | 3.398 V | CI, overstress |
+| Junction forward | the same runs (project row) | 0.3 V | 0.181 | | 0.279 V | CI, overstress |
 | Bias start-up | supplies rising from zero (project row) | 1000 ns | 10.4 | 11.3 | 12.6 ns | CI, bias |
 | Sequencer bench | failures and unknown outputs | 0 | | 0 and 0 | | CI, logic |
 | Routed sequencer | setup slack, hold slack, violations | 0 ns, 0 ns, 0 | | 6.71 ns, 0.131 ns, 0 | | CI, flow |
@@ -139,9 +142,13 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 The specification promises 1.62 to 1.98 V at any temperature from -40 to 125 C, and the locked
 corners hold only its extremes. `make crossed` runs the whole converter and the shortest bench of
 each block at ss, -40 C, 1.98 V; at ff, 125 C, 1.62 V; and with resistors and capacitors at the
-corner opposite to the transistors, outside CI, against the same limits. Every figure measured there met its limit: linearity was at most 0.53 LSB and the code error of the convert bench at most 8 LSB. The offset after calibration was not measured at the crossings, because that run was stopped for time. The
-figures are in the datasheet. That run came before the sampling switch, its driver and the sequencer were
-changed for the switch ratings and the stored-trim start, and has not been repeated since.
+corner opposite to the transistors, outside CI, against the same limits. Every figure measured
+there met its limit: linearity was at most 0.53 LSB and the code error of the convert bench at
+most 8 LSB. The offset after calibration was not measured at the crossings, because that run was
+stopped for time. The figures are in the datasheet. That run came before the analog blocks were
+changed for their device ratings and the sequencer for the stored-trim start, and has not been
+repeated since. The device ratings themselves are judged in CI at ff and at ss with the supply
+at 1.98 V, at -40 and 125 C, which holds the crossing where they are worst (ss, -40 C, 1.98 V).
 
 ## Getting started
 
@@ -187,36 +194,35 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The last fresh-clone run of `.ci/run` was made on commit a3482c9, cloned into a temporary folder
-with `shared/` copied beside it as CI lays it out. It took 49 minutes on 8 cores with nothing
-else on the machine and used 245 CPU minutes (14 631 s user and 93 s system time of `.ci/run`
-and everything it started): 39 minutes for the rows of `signoff/waksar.toml` and 8.4
-minutes for its planted faults, with the same figures as below. The run on commit 4ee7330, in a
-folder of its own, took 33 minutes (15:28 to 16:01 UTC) and used 172 CPU minutes (10 253 s user
-and 64 s system time). Building and the tests took 1 minute, the rows 26 minutes, the three
-planted faults 6 minutes and `signoff/cap_array.toml` half a minute. On a machine with 2 cores
-those CPU times imply about 86 and 123 minutes, the second past the 120-minute landing limit. The specification aims at 30 minutes on 8 cores,
-which neither run reaches: the nine full-search calibration runs alone take an hour of CPU,
-and signoff starts the runs of the locked rows before those of the project's own rows.
+The last full fresh-clone run of `.ci/run` was made on commit ed0f2ce, cloned into a temporary
+folder with `shared/` copied beside it as CI lays it out (2026-12-21, 21:53 to 22:19 UTC). It
+took 25.5 minutes on 8 cores and used 133 CPU minutes (7906 s user and 86 s system time of
+`.ci/run` and everything it started). One linearity run of another tree shared the machine for
+its first ten minutes. Building and the tests took about 1 minute, the rows of
+`signoff/waksar.toml` 18.5 minutes, its three planted faults 6 minutes and
+`signoff/cap_array.toml` under a minute. On a machine with 2 cores that CPU time implies at
+least 67 minutes. The earlier runs on commits a3482c9 and 4ee7330 took 49 and 33 minutes and
+245 and 172 CPU minutes. Most of the saving is in the calibration and re-enable runs, whose
+circuits changed with the device-rating mends; why they run faster was not looked into. The
+specification aims at 30 minutes on 8 cores, which this run meets.
 
-Runs start in the order of the rows that need them, the locked rows first. In the run on 4ee7330
-the convert, linearity and calibration runs of the locked rows started first, and the re-enable
-run, the longest of the project's rows, started 15.7 minutes in, first among them, and ended
-25.9 minutes in, just before the last of the rows. The table gives the time of each run, one
-ngspice thread each, from its folder in that run.
+Runs start in the order of the rows that need them, the locked rows first, so the convert,
+linearity and calibration runs start before the project's own. The table gives the time of
+each run, one ngspice thread each, from its folder in the run on ed0f2ce.
 
 | Bench | Simulated time | Time a run | Runs | CPU minutes |
 |---|---|---|---|---|
-| calibration | 9.9 us, full search | 6.3 to 7.1 min | 9 | 60.5 |
-| linearity | 12.9 us, stored start | 7.4 to 7.8 min | 3 | 22.9 |
-| convert | 8.9 us, stored start | 4.9 to 5.2 min | 3 | 15.2 |
-| notch | eight 1.06 us runs, both banks | 0.8 to 1.1 min | 15 | 14.3 |
-| trim | three 12-step bisections and a 6-step search | about 12 s | 60 | 12.0 |
-| reenable | 17 us, a kept and a rejected start | 10.2 min | 1 | 10.2 |
-| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.3 min | 3 | 6.9 |
-| flow | stock OpenROAD flow, 2 threads | 5.7 min | 1 | at most 11.4 |
-| noise, hold_droop, settling, bias, overstress, logic | short decks and the RTL benches | seconds | 11 | 1.6 |
-| faults | trim_on_wrong_outputs (60 trim runs), short_msb (array rebuilt, 3 model runs), majority_of_eight | 5.8 min in all | 64 | 17.9 and the rebuild |
+| calibration | 9.9 us, full search | 3.9 to 6.0 min | 9 | 42.8 |
+| linearity | 12.9 us, stored start | 6.2 to 6.4 min | 3 | 18.8 |
+| convert | 8.9 us, stored start | 4.1 min | 3 | 12.3 |
+| notch | eight 1.06 us runs, both banks | 0.5 to 0.7 min | 15 | 9.0 |
+| trim | three 12-step bisections and a 6-step search | 10 to 13 s | 60 | 10.8 |
+| reenable | 17 us, a kept and a rejected start | 6.5 min | 1 | 6.5 |
+| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.2 min | 3 | 6.6 |
+| flow | stock OpenROAD flow, 2 threads | 4.8 min | 1 | at most 9.5 |
+| overstress | five block fixtures, 21 cases | 1.0 min | 4 | 3.9 |
+| noise, hold_droop, settling, bias, logic | short decks and the RTL benches | seconds | 9 | 1.1 |
+| faults | trim_on_wrong_outputs (60 trim runs), short_msb (array rebuilt, 3 model runs), majority_of_eight | 5.9 min in all | 67 | about 29 |
 
 The whole-converter decks run with KLU and a 5 ns step limit, and every clock edge crosses
 mid-supply on a PWL breakpoint. The run of `make solver` (2026-12-21, 13:07 UTC) took the
