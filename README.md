@@ -194,33 +194,33 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The last full fresh-clone run of `.ci/run` was made on commit ed0f2ce, cloned into a temporary
-folder with `shared/` copied beside it as CI lays it out (2026-12-21, 21:53 to 22:19 UTC). It
-took 25.5 minutes on 8 cores and used 133 CPU minutes (7906 s user and 86 s system time of
-`.ci/run` and everything it started). One linearity run of another tree shared the machine for
-its first ten minutes. Building and the tests took about 1 minute, the rows of
-`signoff/waksar.toml` 18.5 minutes, its three planted faults 6 minutes and
-`signoff/cap_array.toml` under a minute. On a machine with 2 cores that CPU time implies at
-least 67 minutes. The earlier runs on commits a3482c9 and 4ee7330 took 49 and 33 minutes and
+The last full fresh-clone run of `.ci/run` was made on commit c473019, cloned into a temporary
+folder with `shared/` copied beside it as CI lays it out, with nothing else on the machine
+(2026-12-21, 22:20 to 22:45 UTC). It took 24.4 minutes on 8 cores and used 133 CPU minutes
+(7870 s user and 85 s system time of `.ci/run` and everything it started). Building and the
+tests took about 1 minute, the rows of `signoff/waksar.toml` 17.4 minutes, its three planted
+faults 5.9 minutes and `signoff/cap_array.toml` under a minute. Every figure was the same as in
+the run of ed0f2ce, whose circuits are the same. On a machine with 2 cores that CPU time implies
+at least 67 minutes. The earlier runs on commits a3482c9 and 4ee7330 took 49 and 33 minutes and
 245 and 172 CPU minutes. Most of the saving is in the calibration and re-enable runs, whose
 circuits changed with the device-rating mends; why they run faster was not looked into. The
 specification aims at 30 minutes on 8 cores, which this run meets.
 
 Runs start in the order of the rows that need them, the locked rows first, so the convert,
 linearity and calibration runs start before the project's own. The table gives the time of
-each run, one ngspice thread each, from its folder in the run on ed0f2ce.
+each run, one ngspice thread each, from its folder in the run on c473019.
 
 | Bench | Simulated time | Time a run | Runs | CPU minutes |
 |---|---|---|---|---|
-| calibration | 9.9 us, full search | 3.9 to 6.0 min | 9 | 42.8 |
-| linearity | 12.9 us, stored start | 6.2 to 6.4 min | 3 | 18.8 |
-| convert | 8.9 us, stored start | 4.1 min | 3 | 12.3 |
-| notch | eight 1.06 us runs, both banks | 0.5 to 0.7 min | 15 | 9.0 |
-| trim | three 12-step bisections and a 6-step search | 10 to 13 s | 60 | 10.8 |
-| reenable | 17 us, a kept and a rejected start | 6.5 min | 1 | 6.5 |
-| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.2 min | 3 | 6.6 |
-| flow | stock OpenROAD flow, 2 threads | 4.8 min | 1 | at most 9.5 |
-| overstress | five block fixtures, 21 cases | 1.0 min | 4 | 3.9 |
+| calibration | 9.9 us, full search | 4.1 to 5.3 min | 9 | 41.0 |
+| linearity | 12.9 us, stored start | 4.8 to 5.0 min | 3 | 14.8 |
+| convert | 8.9 us, stored start | 3.3 to 3.8 min | 3 | 10.9 |
+| notch | eight 1.06 us runs, both banks | 0.6 to 0.8 min | 15 | 10.3 |
+| trim | three 12-step bisections and a 6-step search | 11 to 13 s | 60 | 11.3 |
+| reenable | 17 us, a kept and a rejected start | 6.0 min | 1 | 6.0 |
+| model | 10 trim decks, 1000-unit matching deck, .noise, 22 model spectra | 2.0 to 2.2 min | 3 | 6.3 |
+| flow | stock OpenROAD flow, 2 threads | 4.6 min | 1 | at most 9.2 |
+| overstress | five block fixtures, 21 cases | 0.9 to 1.0 min | 4 | 3.8 |
 | noise, hold_droop, settling, bias, logic | short decks and the RTL benches | seconds | 9 | 1.1 |
 | faults | trim_on_wrong_outputs (60 trim runs), short_msb (array rebuilt, 3 model runs), majority_of_eight | 5.9 min in all | 67 | about 29 |
 
