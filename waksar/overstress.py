@@ -193,7 +193,7 @@ def polarity(device):
 
 
 def device_figures(device, waves, zero):
-    """{kind: (wave, pair name wave)} of one device; each wave is that kind's figure over time."""
+    """{kind: {pair: wave}} of one device, each wave that pair's figure of that kind over time."""
     volts = {terminal: waves[node] if node != "0" else zero for terminal, node in device.nodes.items()}
     d, g, s, b = (volts[terminal] for terminal in TERMINALS)
     sign = polarity(device)
