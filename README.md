@@ -194,17 +194,18 @@ then `signoff run` on `signoff/waksar.toml` (the converter, kind models) and on
 
 ## CPU time
 
-The last full fresh-clone run of `.ci/run` was made on commit c473019, cloned into a temporary
+The last full fresh-clone run of `.ci/run` was made on commit e033ab3, cloned into a temporary
 folder with `shared/` copied beside it as CI lays it out, with nothing else on the machine
-(2026-12-21, 22:20 to 22:45 UTC). It took 24.4 minutes on 8 cores and used 133 CPU minutes
-(7870 s user and 85 s system time of `.ci/run` and everything it started). Building and the
-tests took about 1 minute, the rows of `signoff/waksar.toml` 17.4 minutes, its three planted
-faults 5.9 minutes and `signoff/cap_array.toml` under a minute. Every figure was the same as in
-the run of ed0f2ce, whose circuits are the same. On a machine with 2 cores that CPU time implies
-at least 67 minutes. The earlier runs on commits a3482c9 and 4ee7330 took 49 and 33 minutes and
-245 and 172 CPU minutes. Most of the saving is in the calibration and re-enable runs, whose
-circuits changed with the device-rating mends; why they run faster was not looked into. The
-specification aims at 30 minutes on 8 cores, which this run meets.
+(2026-12-21, 22:48 to 23:13 UTC). It took 25.1 minutes on 8 cores and used 136 CPU minutes
+(8052 s user and 89 s system time of `.ci/run` and everything it started). Building and the
+tests took about 1 minute, the rows of `signoff/waksar.toml` 17.9 minutes, its three planted
+faults 6.0 minutes and `signoff/cap_array.toml` under a minute. Every figure was the same as in
+the runs of ed0f2ce and c473019, whose circuits are the same (c473019 took 24.4 minutes and
+133 CPU minutes). On a machine with 2 cores that CPU time implies at least 68 minutes. The
+earlier runs on commits a3482c9 and 4ee7330 took 49 and 33 minutes and 245 and 172 CPU
+minutes. Most of the saving is in the calibration and re-enable runs, whose circuits changed
+with the device-rating mends; why they run faster was not looked into. The specification aims
+at 30 minutes on 8 cores, which this run meets.
 
 Runs start in the order of the rows that need them, the locked rows first, so the convert,
 linearity and calibration runs start before the project's own. The table gives the time of
